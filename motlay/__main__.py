@@ -1,0 +1,5 @@
+import sys
+
+from motlay.cli import main
+
+sys.exit(main())
