@@ -1,0 +1,25 @@
+# motlay
+
+motlay draws common-centroid analog primitives for sky130A and IHP SG13G2 from Python on klayout.db. Every primitive is one generator that reads the kit's rule and layer table and writes a GDS cell together with the SPICE netlist of what it drew. The netlist comes from the same parameters as the drawing and is never extracted from it. The primitives are placed and wired into the first integrator of a mixed continuous-time/switched-capacitor delta-sigma modulator.
+
+Drawn so far on sky130A:
+
+| primitive | pattern |
+|---|---|
+| `pair(kit, name, kind, style="abba", w, l, fingers, dummies)` | ABBA in one row with dummy gates at both ends, inside its ring |
+| `mirror(kit, name, kind, ratio, w, l, fingers, dummies)` | 1:ratio, two reference units in the middle of 2*ratio output units, inside its ring |
+
+NMOS cells sit in a p+ substrate ring tied to vss and PMOS cells in an n+ n-well ring tied to vdd. Lengths are integers in nm, and a size below a rule minimum or off the 5 nm grid raises ValueError naming the rule.
+
+## Set-up
+
+    make         # creates .venv when missing, builds every GDS and netlist into build/
+    make test    # runs pytest in the same environment
+
+The kits are read from `$PDK_ROOT` (sky130A, and ihp-sg13g2 once that kit table exists). The flow uses ngspice 45, Magic 8.3, netgen and KLayout, which must be on PATH.
+
+## Sign-off
+
+Sign-off is the `signoff` command, a tool this project needs but does not contain. `signoff run signoff/primitives_sky130.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, and our benches on the extracted netlists at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending with its reason.
+
+`bash .ci/run` installs what is missing, runs the tests, builds everything and runs every signoff configuration, then prints signoff/pending.
