@@ -3,6 +3,7 @@ from collections import Counter
 import pytest
 
 from motlay.checks.extract import gate_count, read_gds, transistors
+from motlay.draw.mos import arrange, orient
 from motlay.grid import GRID, build_cell
 from motlay.primitives import mirror, pair
 
@@ -131,3 +132,33 @@ def test_garbled_gds_fails(sky130, tmp_path):
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 10)
     with pytest.raises(ValueError):
         read_gds(path)
+
+
+# ARRANGEMENT
+
+def test_odd_finger_island_puts_drains_at_its_ends():
+    island = orient([("A1", "ga", "s", "da", "A", 3), ("B1", "gb", "s", "db", "B", 3)])
+    assert (island[0].left, island[-1].right) == ("da", "db")
+    assert all(a.right == b.left for a, b in zip(island, island[1:]))
+
+
+def test_even_finger_mirror_island_starts_and_ends_on_drains():
+    island = orient([(f"O{k}", "ref", "vss", "out", "B", 2) for k in range(3)])
+    assert island[0].left == island[-1].right == "out"
+    assert all(a.right == b.left for a, b in zip(island, island[1:]))
+
+
+def test_islands_are_broken_and_closed_by_dummies():
+    fingers = arrange([[("A1", "g", "s", "d", "A", 2)], [("B1", "g", "s", "e", "B", 2)]], "vss", 1)
+    assert fingers.count(None) == 1
+    cut = fingers.index(None)
+    assert fingers[cut - 1].group == fingers[cut + 1].group == "dummy"
+    assert fingers[0].group == fingers[-1].group == "dummy"
+
+
+@pytest.mark.parametrize("cell", [e["cell"] for e in CELLS if e["primitive"] == "pair"])
+def test_pair_halves_carry_equal_dummy_diffusion(built, cell):
+    _, primitive, _ = built[cell]
+    dummies = [d for d in primitive.devices if d.group == "dummy"]
+    tied = Counter(net for d in dummies for net in {d.source, d.drain})
+    assert tied["da"] == tied["db"]

@@ -74,29 +74,41 @@ def check_size(kit: Kit, kind: str, w: int, l: int, fingers: int):
         raise ValueError(f"fingers = {fingers!r}: at least one finger is needed")
 
 
-def unit_fingers(name: str, gate: str, source: str, drain: str, group: str,
-                 count: int, flipped: bool) -> list[Finger]:
-    nets = [source if k % 2 == 0 else drain for k in range(count + 1)]
-    if flipped:
-        nets.reverse()
-    return [Finger(f"{name}_{k + 1}", gate, nets[k], nets[k + 1], group) for k in range(count)]
+def unit_choices(name: str, gate: str, source: str, drain: str, group: str, count: int) -> list[list[Finger]]:
+    """Every distinct way to draw a unit of count fingers, by its sequence of regions."""
+    choices, seen = [], set()
+    for first, second in ((source, drain), (drain, source)):
+        nets = [first if k % 2 == 0 else second for k in range(count + 1)]
+        for sequence in (nets, nets[::-1]):
+            if tuple(sequence) not in seen:
+                seen.add(tuple(sequence))
+                choices.append([Finger(f"{name}_{k + 1}", gate, sequence[k], sequence[k + 1], group)
+                                for k in range(count)])
+    return choices
 
 
 def orient(units: list[tuple[str, str, str, str, str, int]]) -> list[Finger]:
-    """Chooses each unit's flip so that the fewest diffusion breaks remain."""
-    options = []
-    for name, gate, source, drain, group, count in units:
-        options.append([unit_fingers(name, gate, source, drain, group, count, flip)
-                        for flip in (False, True)])
+    """Flips the units of one diffusion island so that neighbours share a region.
 
-    cost = [0, 0]
+    A break costs most. Among equal arrangements, a source region at either end of
+    the island costs one, because an end region carries half the current of an
+    inner one and so gives its unit less source resistance than the others. Each
+    unit may also start on its drain (D S D rather than S D S).
+    """
+    options = [unit_choices(*unit) for unit in units]
+    sources = {unit[2] for unit in units}
+
+    def end_cost(net):
+        return 1 if net in sources else 0
+
+    cost = [end_cost(choice[0].left) for choice in options[0]]
     back = []
     for index in range(1, len(options)):
         step_cost, step_back = [], []
         for choice in options[index]:
             best = None
             for prev, prev_choice in enumerate(options[index - 1]):
-                value = cost[prev] + (prev_choice[-1].right != choice[0].left)
+                value = cost[prev] + 10 * (prev_choice[-1].right != choice[0].left)
                 if best is None or value < best[0]:
                     best = (value, prev)
             step_cost.append(best[0])
@@ -104,7 +116,8 @@ def orient(units: list[tuple[str, str, str, str, str, int]]) -> list[Finger]:
         cost = step_cost
         back.append(step_back)
 
-    pick = 0 if cost[0] <= cost[1] else 1
+    final = [cost[k] + end_cost(choice[-1].right) for k, choice in enumerate(options[-1])]
+    pick = final.index(min(final))
     picks = [pick]
     for step_back in reversed(back):
         pick = step_back[pick]
@@ -113,10 +126,23 @@ def orient(units: list[tuple[str, str, str, str, str, int]]) -> list[Finger]:
     return [finger for index, pick in enumerate(picks) for finger in options[index][pick]]
 
 
-def add_dummies(fingers: list[Finger], rail: str, count: int) -> list[Finger]:
-    left = [Finger(f"DL_{k + 1}", rail, fingers[0].left, fingers[0].left, "dummy")
+def arrange(islands: list[list[tuple]], rail: str, dummies: int) -> list[Finger | None]:
+    """Fingers of every island, each island closed by dummy gates, None between islands."""
+    fingers: list[Finger | None] = []
+    for number, units in enumerate(islands):
+        island = orient(units)
+        if dummies:
+            island = add_dummies(island, rail, dummies, prefix=f"D{number + 1}")
+        if fingers:
+            fingers.append(None)
+        fingers.extend(island)
+    return fingers
+
+
+def add_dummies(fingers: list[Finger], rail: str, count: int, prefix: str = "D") -> list[Finger]:
+    left = [Finger(f"{prefix}L_{k + 1}", rail, fingers[0].left, fingers[0].left, "dummy")
             for k in range(count)]
-    right = [Finger(f"DR_{k + 1}", rail, fingers[-1].right, fingers[-1].right, "dummy")
+    right = [Finger(f"{prefix}R_{k + 1}", rail, fingers[-1].right, fingers[-1].right, "dummy")
              for k in range(count)]
     return left + fingers + right
 
@@ -138,9 +164,16 @@ def strip_width(kit: Kit) -> int:
     return kit.rule("via1.size") + 2 * kit.rule("met1.via1_enclosure")
 
 
-def draw_row(canvas: Canvas, kind: str, w: int, l: int, fingers: list[Finger], x_start: int = 0) -> Row:
+def draw_row(canvas: Canvas, kind: str, w: int, l: int, arranged: list[Finger | None],
+             x_start: int = 0) -> Row:
+    """Draws the fingers in order. Neighbours on one net share diffusion unless None stands between them."""
     kit = canvas.kit
     device = kit.device(kind)
+    fingers = [finger for finger in arranged if finger is not None]
+    breaks = set()
+    for position, finger in enumerate(arranged):
+        if finger is None:
+            breaks.add(position - len(breaks) - 1)
     row = Row(kind, w, l, fingers)
     inner, end = pitches(kit, l)
     licon = kit.rule("licon.size")
@@ -165,7 +198,7 @@ def draw_row(canvas: Canvas, kind: str, w: int, l: int, fingers: list[Finger], x
         row.gates.append((x, x + l))
         x += l
         last = index == len(fingers) - 1
-        if last or finger.right != fingers[index + 1].left:
+        if last or index in breaks or finger.right != fingers[index + 1].left:
             region_spans.append((x, x + end, finger.right))
             x += end
             islands.append((island_x0, x))

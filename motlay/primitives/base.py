@@ -3,9 +3,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from motlay.draw.bus import BUS_GAP, BUS_WIDTH, draw_buses, place_buses, via
+from motlay.draw.bus import BUS_GAP, BUS_WIDTH, draw_buses, place_buses, via_column
 from motlay.draw.canvas import Canvas, cut_positions
-from motlay.draw.mos import Finger, add_dummies, check_size, draw_row, orient
+from motlay.draw.mos import arrange, check_size, draw_row
 from motlay.draw.ring import draw_ring, ring_width
 from motlay.kit import Kit
 
@@ -65,8 +65,9 @@ def new_canvas(kit: Kit, name: str) -> Canvas:
 
 
 def mos_row_primitive(kit: Kit, name: str, kind: str, w: int, l: int, fingers: int,
-                      units: list[tuple], dummies: int, bottom: list[str], top: list[str],
-                      ports: list[str], joined: tuple[str, ...] = ()) -> Primitive:
+                      islands: list[list[tuple]], dummies: int, bottom: list[str], top: list[str],
+                      ports: list[str], joined: tuple[str, ...] = (),
+                      widths: dict[str, int] | None = None) -> Primitive:
     """One MOS row with its buses, inside the ring that suits the device kind."""
     check_size(kit, kind, w, l, fingers)
     if not isinstance(dummies, int) or dummies < 0:
@@ -75,11 +76,8 @@ def mos_row_primitive(kit: Kit, name: str, kind: str, w: int, l: int, fingers: i
     rail = device["body"]
 
     canvas = new_canvas(kit, name)
-    row_fingers: list[Finger] = orient(units)
-    if dummies:
-        row_fingers = add_dummies(row_fingers, rail, dummies)
-    row = draw_row(canvas, kind, w, l, row_fingers)
-    buses = place_buses(canvas, row, bottom, top)
+    row = draw_row(canvas, kind, w, l, arrange(islands, rail, dummies))
+    buses = place_buses(canvas, row, bottom, top, widths)
 
     # TOP AND BOTTOM HALVES OF ONE NET
     left = min(bus.x0 for bus in buses.values())
@@ -107,7 +105,7 @@ def mos_row_primitive(kit: Kit, name: str, kind: str, w: int, l: int, fingers: i
         canvas.box("met2", bus.x1, bus.y0, outer.right, bus.y1)
         for x0 in (outer.left, inner.right):
             for x in cut_positions(x0 + enclosure, x0 + width - enclosure, size, kit.rule("via1.space"), kit.grid):
-                via(canvas, x + size // 2, bus.centre)
+                via_column(canvas, x + size // 2, bus.y0, bus.y1)
 
     # PORT LABELS
     primitive = Primitive(name, kit, canvas.layout, canvas.cell, ports)
@@ -123,7 +121,7 @@ def mos_row_primitive(kit: Kit, name: str, kind: str, w: int, l: int, fingers: i
             canvas.label("met2", port, pin.center().x, pin.center().y, pin)
         primitive.pins[port] = [pin]
 
-    for finger in row_fingers:
+    for finger in row.fingers:
         primitive.devices.append(Device(finger.name, device["model"], finger.left, finger.gate,
                                         finger.right, rail, w, l, finger.group))
     return primitive

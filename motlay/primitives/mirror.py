@@ -1,4 +1,5 @@
 from motlay.kit import Kit
+from motlay.draw.bus import WIDE_BUS
 from motlay.primitives.base import Primitive, mos_row_primitive
 
 
@@ -10,8 +11,10 @@ def mirror(kit: Kit, name: str, kind: str = "nfet", ratio: int = 1, w: int = 200
     rail = kit.device(kind)["body"]
     outputs = [(f"O{k + 1}", "ref", rail, "out", "B", fingers) for k in range(2 * ratio)]
     references = [(f"R{k + 1}", "ref", rail, "ref", "A", fingers) for k in range(2)]
-    units = outputs[:ratio] + references + outputs[ratio:]
+    # The reference and each half of the outputs are islands of their own, so no
+    # unit has a half-loaded source region at an island end.
+    islands = [outputs[:ratio], references, outputs[ratio:]]
     top = ["ref"] + ([rail] if dummies else [])
-    return mos_row_primitive(kit, name, kind, w, l, fingers, units, dummies,
+    return mos_row_primitive(kit, name, kind, w, l, fingers, islands, dummies,
                              bottom=["ref", "out", rail], top=top,
-                             ports=["ref", "out", rail], joined=("ref",))
+                             ports=["ref", "out", rail], joined=("ref",), widths={rail: WIDE_BUS})

@@ -6,10 +6,10 @@ Drawn so far on sky130A:
 
 | primitive | pattern |
 |---|---|
-| `pair(kit, name, kind, style="abba", w, l, fingers, dummies)` | ABBA in one row with dummy gates at both ends, inside its ring |
-| `mirror(kit, name, kind, ratio, w, l, fingers, dummies)` | 1:ratio, two reference units in the middle of 2*ratio output units, inside its ring |
+| `pair(kit, name, kind, style="abba", w, l, fingers, dummies)` | ABBA in one row, drawn as two diffusion islands (AB and BA) that share the source inside each island |
+| `mirror(kit, name, kind, ratio, w, l, fingers, dummies)` | 1:ratio, two reference units in the middle of 2*ratio output units, the reference and each output half on an island of its own |
 
-NMOS cells sit in a p+ substrate ring tied to vss and PMOS cells in an n+ n-well ring tied to vdd. Lengths are integers in nm, and a size below a rule minimum or off the 5 nm grid raises ValueError naming the rule.
+Every island ends in dummy gates tied off to the rail. Islands are arranged so that the two halves of a pair, or the reference and output units of a mirror, see the same mix of end and inner source regions, because with diffusion contacts of 185 Ohm (n+) and 585 Ohm (p+) each the source resistance otherwise gives tens to hundreds of uV of offset. The current-carrying bus (the pair's source, the mirror's rail) is drawn wider than the others. NMOS cells sit in a p+ substrate ring tied to vss and PMOS cells in an n+ n-well ring tied to vdd. Lengths are integers in nm, and a size below a rule minimum or off the 5 nm grid raises ValueError naming the rule.
 
 ## Set-up
 
