@@ -23,11 +23,6 @@ WIDE_BUS = 640
 BUS_GAP = 200
 
 
-def via(canvas: Canvas, x: int, y: int):
-    half = canvas.kit.rule("via1.size") // 2
-    canvas.box("via1", x - half, y - half, x + half, y + half)
-
-
 def via_column(canvas: Canvas, x: int, y0: int, y1: int):
     """As many vias as fit between y0 and y1 with the metal end enclosure, centred on x."""
     kit = canvas.kit
