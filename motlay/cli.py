@@ -10,6 +10,12 @@ def build(args) -> int:
     kit = kits.load(args.kit)
     entries = GRID.get(kit.name, [])
     if args.cells:
+        known = [entry["cell"] for entry in entries]
+        unknown = [cell for cell in args.cells if cell not in known]
+        if unknown:
+            raise ValueError(
+                f"kit {kit.name} has no cell {', '.join(unknown)}; "
+                f"the cells are {', '.join(known) or 'none'}")
         entries = [entry for entry in entries if entry["cell"] in args.cells]
     for entry in entries:
         primitive = build_cell(kit, entry)
