@@ -35,10 +35,12 @@ Findings
      - NMOS input pair on both kits, with inputs and outputs at vcm. NMOS
        steering switches on sky130. The PMOS DAC source keeps about 0.2 V of
        degeneration, so its gate stays above vss at ss, -40 C and 1.62 V.
-     - Nothing yet. To come in Step 2 (sky130 integrator schematic and
-       benches): operating points of the op-amp and the integrator at ss,
-       -40 C and 1.62 V (1.08 V on sg13g2), with the saturation margin of
-       every device in the design note.
+     - benches/review/r1_operating_points.sp at slow_cold, tt, slow_hot
+       and fast_cold, with the margin of every device in the design note
+       "sky130 first integrator, schematic". At slow_cold the reference
+       OTA's output device is just in triode, the source cascode is at the
+       edge and the DAC delivers 37.7 uA. The source switches became PMOS (P1). The
+       sg13g2 run comes with that kit.
    * - R2. The output stage cannot carry the DAC pulse
      - During a pulse a class-A stage biased at 35 uA cuts off. 11 uA is then
        drawn through R_in and the summing node droops 0.165 V below the
@@ -48,9 +50,12 @@ Findings
        current)(1 + (C_L + C_c)/C_o), about 69 uA on sky130 and 41 uA on
        sg13g2. A class-A stage is biased at 1.3 times that, or a class-AB
        stage is used. The supply budget was redone.
-     - Nothing yet. To come in Step 2: a full-scale transient with the DAC
-       running at the three corners, which reports the largest
-       summing-node excursion during a pulse.
+     - The full-scale transient of benches/integrator.sp prints
+       sum_excursion_mv at every corner (50.6, 49.5 and 67.4 mV at tt,
+       slow_hot and fast_cold in the signoff run of 2026-12-23). A class-A
+       stage at 1.25 times the pulse current missed cm_error_mv at fast_cold
+       (70.3 mV), so the output stage is class AB, and the row reads
+       28.2 mV there.
    * - R3. The unity-gain bandwidth misses 10 MHz at slow_hot
      - g_m1 falls to 0.815 of typical while C_c rises by 1.126. With R_in
        loading the output and a feedback factor near 0.96 the crossing reads
@@ -60,11 +65,10 @@ Findings
      - g_m1/(2 pi C_c) is sized for 19 MHz at tt, which keeps the crossing
        near 11 MHz at slow_hot. g_m6 is at least 10/R_in, and p2/GBW stays at
        2.2 or more at fast_cold.
-     - Today the ugbw_mhz and phase_margin_deg rows and the halved_tail
-       fault stand in signoff/pending as not built. To come: the loop bench
-       rows at the three corners in Step 2, and the halved_tail fault, which
-       must fail only at corners where the intact design passes, with the
-       op-amp layout.
+     - The ugbw_mhz and phase_margin_deg rows of benches/loop.sp on the
+       schematic (10.8 MHz at slow_hot, 61.2 degrees at fast_cold, signoff
+       run of 2026-12-23). To come with the op-amp layout: the halved_tail
+       fault, which must fail where the intact design passes.
    * - R4. The noise bench has no valid DAC state
      - With the DAC conducting through a 100 MOhm DC feedback path the output
        would need 3.3 kV, so .noise linearises a railed circuit. With the DAC
@@ -74,10 +78,11 @@ Findings
      - The DAC is held conducting. An ideal 1e12 H inductor from each output
        to its summing node closes the loop at DC, carries the static DAC
        current and resonates with C_o below 0.1 Hz.
-     - Today the noise_uvrms and rt_error_pct rows stand in signoff/pending
-       as not built. To come in Step 2: the integrator bench prints each
-       output's DC level against vcm, and rt_error_pct compares the two R_t
-       figures.
+     - benches/integrator.sp holds the DAC in the up state with the 1e12 H
+       inductors and prints outp_offset_mv and outn_offset_mv (2.9 and
+       2.3 mV at tt). rt_error_pct reads 15.7 % at tt. The tests in
+       tests/test_loop_integrator.py check the noise integration against
+       4kTRB and the R_t formula by hand.
    * - R5. Mismatch rails the bench op-amp
      - 100 MOhm of DC feedback against R_in gives an offset gain of 6668. With
        sigma(dV_th) = 0.74 mV an offset above 0.18 mV rails a sky130 output,
@@ -85,9 +90,9 @@ Findings
      - high
      - The inductor of R4 gives unity offset gain. The loop bench keeps R_f
        equal to R_in (offset gain 2).
-     - Today the Monte Carlo rows stand in signoff/pending as not built. To
-       come in Step 2: the Monte Carlo rows of the integrator bench, which
-       also print the output offset of each sample.
+     - The 30-sample rows of the signoff run of 2026-12-23 on the
+       schematic. The output offsets of the samples lie between -7.8 and
+       15.9 mV, and every sample met its rows.
    * - R6. The noise budget does not close with 200 um^2 devices
      - Per-device .noise at 8 uA gives an op-amp R_eq of 33 to 38 kOhm
        against 18 kOhm budgeted, and 7.3 to 8.3 uVrms of flicker noise
@@ -98,10 +103,10 @@ Findings
        .noise at slow_hot with the resistors high and the DAC devices
        included, and the device areas follow from it. The resulting input
        capacitance goes back into the bandwidth sizing.
-     - Today only the DAC mirror decks of C2 give per-device noise at
-       slow_hot. To come in Step 2: a table of per-device noise at slow_hot
-       in the integrator design note, from one named run, and the noise
-       rows.
+     - benches/review/r6_noise_budget.sp at slow_hot with
+       benches/review/noise_table.py, whose table is in the design note. The
+       pair is 1000 um^2 a side. noise_uvrms reads 7.50 uVrms at slow_hot
+       (signoff run of 2026-12-23).
    * - R7. The CI budget leaves out the sky130 model load
      - The sky130 models take 14.9 s to load (16.6 s with mismatch). Four
        benches of 33 runs for the extracted view and a schematic variant make
@@ -109,9 +114,12 @@ Findings
      - high
      - One deck for each cell. Monte Carlo runs only on the extracted view,
        and the schematic is held at the three corners.
-     - Today .ci/run prints the time of each step. To come in Step 2: one
-       whole sky130 integrator run is timed and the CI budget table is
-       rebuilt from it.
+     - One deck for each bench, with 33 runs of the integrator and loop
+       decks. A whole signoff run of the integrator took 235 s on eight
+       cores and 726 s on two (2026-12-23), and the CI budget table in the
+       design note is rebuilt from it. With the include files that signoff
+       writes, the models load and solve one operating point in 0.18 s, not
+       15 s.
    * - R8. A schematic variant without a layout can never pass
      - With no layout every row fails ("no layout yet") and only the
        schematic item passes. The variant either fails CI on every landing or
@@ -150,9 +158,9 @@ Findings
        (case1_resistive_sense.sp). Row cm_error_mv, at most 50 mV: the
        largest output common mode against vcm in a full-scale transient
        with the DAC running, every corner.
-     - Today the two case1 decks under benches/review, and cm_error_mv in
-       signoff/pending as not built. To come in Step 2: the cm_error_mv row
-       of the integrator bench.
+     - The two case1 decks under benches/review, and the cm_error_mv row of
+       benches/integrator.sp, at most 28.2 mV over the corners and 31.3 mV
+       over 30 samples at tt.
    * - C2. The noise budget leaves out the 5 uA reference branches that the
        DAC mirrors multiply by 8.3
      - At slow_hot with 0.2 V on both degeneration resistors the reference
@@ -169,10 +177,10 @@ Findings
        are ports (dacp, dacn) for external capacitors to vdd and vss. With
        1 uF on each the reference branches stay below 1% of the DAC's own
        noise (case2_dac_bypass_noise.sp).
-     - Today the three case2 decks under benches/review, and noise_uvrms in
-       signoff/pending as not built. To come in Step 2: noise_uvrms with the
-       capacitors as bench elements, and rt_error_pct with the reference
-       branches in its formula.
+     - The three case2 decks under benches/review, and noise_uvrms of
+       benches/integrator.sp with the 1 uF capacitors as bench elements. The
+       gate lines also pass through on-chip res_high_po filters. The
+       per-device table shows no reference branch among the contributors.
    * - C3. An unstable common-mode loop passes every binding row
      - The CMFB mirror pole sits at 3.7 to 4.8 MHz with 50/4 um half-loads
        and at 16.7 to 21.4 MHz with 20/2 um half-loads
@@ -188,9 +196,10 @@ Findings
        or more. The loop bench gets a common-mode probe with the same loads
        and corners. phase_margin_deg prints the lower of the two margins,
        and cm_phase_margin_deg is printed as well.
-     - Today the case3 deck under benches/review, and cm_phase_margin_deg
-       in signoff/pending as not built. To come in Step 2: the common-mode
-       probe of the loop bench.
+     - The case3 deck under benches/review, and the common-mode probe of
+       benches/loop.sp (73.8, 78.1 and 69.9 degrees). phase_margin_deg is the
+       lower margin, which tests/test_loop_integrator.py checks with either
+       loop the worse one.
    * - C4. The DAC full scale moves with the resistor corner, and no row
        holds it
      - R_in is 12.00, 14.37 and 10.02 kOhm at tt, slow_hot and fast_cold
@@ -201,6 +210,104 @@ Findings
      - I_fb comes from a fixed voltage across a res_high_po resistor matched
        to R_in, so I_fb*R_in tracks vfs at every corner. Row fs_error_pct,
        at most 5 %: I_fb*R_in against vfs, magnitude, every corner.
-     - Today the case4 deck under benches/review, and fs_error_pct in
-       signoff/pending as not built. To come in Step 2: the fs_error_pct
-       row of the integrator bench.
+     - The case4 deck under benches/review, and the fs_error_pct row of
+       benches/integrator.sp (at most 0.50 % over the corners, 1.21 % over
+       30 samples at tt).
+
+Review of the schematic changes
+-------------------------------
+
+Seven changes to the integrator plan came out of the sky130 schematic work
+(design note "sky130 first integrator, schematic", section "Changes to the
+plan"). One fresh reviewer was given the plan, the locked limits and the list
+of changes, and ran short decks of their own on the DAC, its reference and the
+start-up device. Those decks are kept in benches/review/plan_changes (the
+dac, kick and psrr decks are written by mk.sh, mkk.sh and mkp.sh there), and
+each runs with ngspice -b in a folder of its own. They model the reviewer's
+own sizing, with an ideal OTA in the dac decks, not the cell. The last column
+names what covers each finding in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1. The PMOS source switch takes the headroom at the slow and cold
+       crossing
+     - At ss, -40 C and 1.62 V the 8/0.15 switch needs 0.31 V of V_sd to
+       pass 43 uA, which leaves the source cascode in triode.
+     - medium
+     - The PMOS switch stays, because an NMOS switch cannot pass 0.9 V from
+       a 1.62 V gate. The cascode is allowed to sit at the edge of triode
+       at slow_cold, where the reference loop still sets the current.
+     - benches/review/r1_operating_points.sp at slow_cold: the cascode has
+       1 mV of margin and the DAC delivers 37.7 uA.
+       benches/review/dc_figures.sp at slow_cold gives I_fb*R_in 1.1 % off
+       vfs (run on 2026-12-23).
+   * - P2. The cascode leaves almost no PSRR margin at slow_hot
+     - The reviewer's decks give the DAC source alone 50.8 dB at slow_hot
+       with the cascode, much of the rest being the cascode's own n-well
+       junction.
+     - medium
+     - The sink switch was the other large path (it follows its gate,
+       which the drive ties to vdd). The cascode is half as wide as first
+       drawn, and the sink switches are twelve fingers of 16/0.15 um, which
+       keeps the one that is on in triode at slow_hot. Shared cascode
+       drains are for the layout.
+     - Row psrr_db, at least 54.1 dB at the three corners (signoff run of
+       2026-12-23), and benches/review/psrr_drives.sp, with which quiet
+       drives change it by less than 1.2 dB. At slow_cold, which no row
+       holds, the switch is still in saturation and PSRR reads 37 dB.
+   * - P3. The reference OTA may not drive dacp low enough at the slow and
+       cold crossing
+     - With an OTA of the reviewer's own sizing, dacp stops at 0.118 V and
+       I_fb*R_in is 11.5 % low.
+     - high
+     - The cell's OTA drives dacp to 0.105 V at slow_cold. Its output
+       device is just in triode there, and the reference loop still holds
+       rs at vcm.
+     - benches/review/r1_operating_points.sp at slow_cold (dacp and the DAC
+       current), and row fs_error_pct, met at the three corners and over
+       30 samples.
+   * - P4. The gate-line filter must sit between the reference and the DAC
+       gates
+     - If the DAC gates were on the reference side of the filter resistor,
+       about 64 % of the reference noise would reach them and the white
+       noise would be near 15 uVrms.
+     - high
+     - As drawn, the filters run from the reference nodes (pd, nd) to the
+       ports dacp and dacn, and the DAC source, cascode and sink gates sit
+       on the ports with the 1 uF capacitors.
+     - cells/sky130/motlay_integrator.spice (XRFP, XRFN), and the
+       per-device noise table at slow_hot, where no reference device
+       appears.
+   * - P5. The start-up branch
+     - Sound. The sense device trips at least 86 mV below vcm, and the
+       pull-downs leak pA in normal operation.
+     - none
+     - None.
+     - benches/review/r1_operating_points.sp: the pull-downs carry no
+       current at any corner.
+   * - P6. The common-mode loop measurement needs a clean excitation
+     - T = H/(1-H) is wrong if the vcm excitation also moves the far ends
+       of R_in and R_f.
+     - low
+     - The loop bench biases its network from a source of its own (Vnet),
+       and prints both margins besides the lower one.
+     - benches/loop.sp, and the test in which either loop is the worse
+       one (tests/test_loop_integrator.py).
+   * - P7. The class-A bias loses its margin at fast_cold
+     - At fast_cold I_fb rises with the low resistor corner while the
+       output bias does not, so the ratio to the pulse current falls from
+       1.3 towards 1.05 (hand calculation).
+     - medium
+     - Class AB, as the plan prefers. The NMOS sinks take the first-stage
+       nodes through 8 x 8 um MiM capacitors, and the nulling resistor is
+       2.85 x 13 um, which keeps about 8 dB of gain margin.
+     - Row cm_error_mv, at most 28.2 mV at the three corners (signoff run
+       of 2026-12-23), against 70.3 mV with the class-A stage at
+       fast_cold. The fixed vcm of 0.9 V (change 7) was found sound.

@@ -1,0 +1,91 @@
+* Gain margin of the differential loop of the sky130 op-amp
+.include ../../../../cells/sky130/motlay_opamp.spice
+.param cload=1e-12
+
+.param rin=12k co=29.59p vcm=0.9
+
+* SUPPLY, BIAS AND REFERENCES
+* The network's reference is a source of its own, so the common-mode run
+* excites only the op-amp's vcm pin.
+Vdd vdd 0 {vdd}
+Vcm vcm 0 dc {vcm} ac 0
+Vnet vnet 0 {vcm}
+Ibias vdd ibias 5u
+
+* OP-AMP AND FEEDBACK NETWORK
+* The outputs drive the probes (o nodes); the network and loads sit on the far side (f nodes).
+Xdut vdd 0 sump sumn op on vcm ibias motlay_opamp
+Rinp vnet sump {rin}
+Rinn vnet sumn {rin}
+Cop sump fn {co}
+Con sumn fp {co}
+Rfp sump fn {rin}
+Rfn sumn fp {rin}
+Clp fp 0 {cload}
+Cln fn 0 {cload}
+
+* PROBES
+* A voltage in series (v(f) - v(o)) and a current into f, on both outputs.
+Vpp fp op dc 0 ac 0
+Vpn fn on dc 0 ac 0
+Ipp 0 fp dc 0 ac 0
+Ipn 0 fn dc 0 ac 0
+
+.nodeset v(sump)={vcm} v(sumn)={vcm} v(op)={vcm} v(on)={vcm}
+
+.control
+set num_threads=1
+op
+let offset_mv = 1000*(v(op) - v(on))
+print offset_mv
+
+* DIFFERENTIAL LOOP
+* Two runs of Middlebrook's double injection on the half circuit:
+* T = (v1 - v1^2 - v2*i1)/(v1^2 + v2*i1), with v1 and i1 the voltage and current
+* at f for a unit voltage step, and v2 the voltage at f for a unit current.
+alter @vpp[acmag] = 1
+alter @vpn[acmag] = -1
+ac dec 40 1 1g
+let v1 = (v(fp) - v(fn))/2
+let i1 = (i(vpn) - i(vpp))/2
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 1
+alter @ipn[acmag] = -1
+ac dec 40 1 1g
+let v2 = (v(fp) - v(fn))/2
+let dm = (ac1.v1 - ac1.v1*ac1.v1 - v2*ac1.i1)/(ac1.v1*ac1.v1 + v2*ac1.i1)
+
+* COMMON-MODE LOOP
+* The sense node sits inside the op-amp, so no probe at the outputs opens this
+* loop. The reference enters at the sense pair, and v(cms)/v(vcm) = T/(1 + T).
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+alter @vcm[acmag] = 1
+ac dec 40 1 1g
+let ratio = v(xdut.cms)
+let cm = ratio/(1 - ratio)
+let dm = ac2.dm
+
+* PHASE CROSSOVER
+* The gain margin is read where the phase of T first falls through -180 degrees
+* above the unity-gain crossing.
+let f = real(frequency)
+let n = length(f)
+let mag = db(dm)
+let ph = 180/pi*cph(dm)
+let k = 1
+let found = 0
+while k < n
+  if found eq 0 and mag[k-1] lt 0 and ph[k-1] ge -180 and ph[k] lt -180
+    let x = (ph[k-1] + 180)/(ph[k-1] - ph[k])
+    let phase_crossover_mhz = exp(ln(f[k-1]) + x*(ln(f[k]) - ln(f[k-1])))/1e6
+    let gain_margin_db = -(mag[k-1] + x*(mag[k] - mag[k-1]))
+    let found = 1
+  end
+  let k = k + 1
+end
+print found phase_crossover_mhz gain_margin_db
+.endc
+
+.end

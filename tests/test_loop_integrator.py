@@ -1,0 +1,282 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+import spice
+
+pytestmark = pytest.mark.sim
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15 + spice.TEMP
+FOUR_KT = 4 * BOLTZMANN * KELVIN
+
+INTEGRATOR = spice.case("standin_integrator.spice")
+OPAMP = spice.case("standin_opamp.spice")
+STANDIN = spice.params(INTEGRATOR)
+LOOP_PARAMS = dict(re.findall(r"(\w+)=(\S+)", re.search(r"(?m)^\.param (.*)$", (spice.BENCHES / "loop.sp").read_text())[1]))
+R_IN = spice.value(LOOP_PARAMS["rin"])
+C_O = spice.value(LOOP_PARAMS["co"])
+
+PROBE = [
+    "let probe_f = real(frequency[240])",
+    "let probe_mag = mag(dm[240])",
+    "let probe_deg = 180/pi*cph(dm)[240]",
+    "print probe_f probe_mag probe_deg",
+]
+OPERATING = ["gm1", "gload", "gmsource", "gbsource", "gmsink", "gbsink", "rsource", "rsink", "rinp", "rinn", "fourkt", "sdiff"]
+
+
+def parallel(*impedances):
+    return 1 / sum(1 / impedance for impedance in impedances)
+
+
+# HAND MODELS
+
+def psrr_db(cx):
+    # The output common mode is held, so the summing nodes sit at AC ground for the input and the
+    # input gain is 1/(sRC). From vdd, C_x drives both summing nodes in common mode through the two R_in.
+    rin, co = STANDIN["rin"], STANDIN["co"]
+    s = 2j * math.pi * spice.CORNER["fpsrr"]
+    return 20 * math.log10(abs(1 + s * rin * cx / (2 * (1 + s * rin * co))) / abs(s * rin * cx))
+
+
+def loop_gains(frequency, values):
+    """Differential and common-mode return ratios of the stand-in op-amp in the loop bench."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    feedback = parallel(R_IN, 1 / (s * C_O))
+    load = parallel(1 / (s * spice.CORNER["cload"]), feedback + R_IN)
+    output = parallel(values["r2"], 1 / (s * values["c2"]), load)
+    first = parallel(values["r1"], 1 / (s * values["c1"]))
+    dm = values["gm1"] * values["gm2"] * first * output * R_IN / (R_IN + feedback)
+    cm = values["gmc"] * output / (1 + s * values["rcm"] * values["ccm"])
+    return dm, cm
+
+
+def crossing(gain):
+    """First fall of |T| through 1 and the phase margin there, on a fine grid."""
+    frequency = np.logspace(0, 9, 9 * 2000 + 1)
+    loop = gain(frequency)
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    k = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    x = math.log(magnitude[k]) / math.log(magnitude[k] / magnitude[k + 1])
+    return frequency[k] * (frequency[k + 1] / frequency[k]) ** x, 180 + phase[k] + x * (phase[k + 1] - phase[k])
+
+
+# RUNS
+
+@pytest.fixture(scope="module")
+def integrator(tmp_path_factory):
+    runs = {}
+
+    def simulate(side="sump", corner=None, **values):
+        values = STANDIN | values
+        key = (side, tuple(sorted((corner or {}).items())), tuple(sorted(values.items())))
+        if key not in runs:
+            text = spice.edit(spice.with_params(INTEGRATOR, **values), "CX vdd sump", f"CX vdd {side}")
+            code, log = spice.run(tmp_path_factory.mktemp("integrator"), spice.deck("integrator", [text], corner=corner))
+            assert spice.clean(code, log), log[-3000:]
+            runs[key] = spice.figures(log)
+        return runs[key]
+
+    return simulate
+
+
+@pytest.fixture(scope="module")
+def loop(tmp_path_factory):
+    runs = {}
+
+    def simulate(**values):
+        values = spice.params(OPAMP) | values
+        key = tuple(sorted(values.items()))
+        if key not in runs:
+            text = spice.with_params(OPAMP, **values)
+            code, log = spice.run(tmp_path_factory.mktemp("loop"), spice.deck("loop", [text], PROBE))
+            assert spice.clean(code, log), log[-3000:]
+            runs[key] = spice.figures(log) | {"values": spice.params(text)}
+        return runs[key]
+
+    return simulate
+
+
+@pytest.fixture(scope="module")
+def design(tmp_path_factory):
+    extra = [f"echo op_{name} = ${name}" for name in OPERATING]
+    cells = [spice.cell("motlay_opamp"), spice.cell("motlay_integrator")]
+    code, log = spice.run(tmp_path_factory.mktemp("design"), spice.deck("integrator", cells, extra))
+    assert spice.clean(code, log), log[-3000:]
+    return spice.figures(log)
+
+
+# NOISE
+
+@pytest.mark.parametrize("scale", [1, 2])
+def test_noise_is_thermal_noise_of_input_resistors(integrator, scale):
+    rin = scale * STANDIN["rin"]
+    band = spice.CORNER["fhi"] - spice.CORNER["flo"]
+    expected = 1e6 * math.sqrt(FOUR_KT * 2 * rin * band)
+    assert integrator(rin=rin)["noise_uvrms"] == pytest.approx(expected, rel=0.02)
+
+
+def test_noise_doubles_in_power_with_input_resistance(integrator):
+    ratio = integrator(rin=2 * STANDIN["rin"])["noise_uvrms"] / integrator()["noise_uvrms"]
+    assert ratio == pytest.approx(math.sqrt(2), rel=0.002)
+
+
+def test_noise_follows_upper_band_edge(integrator):
+    # 20 kHz lies on the grid of 20 points a decade from 20 Hz, so nothing is cut off or extrapolated.
+    corner = {"fhi": 20e3}
+    expected = 1e6 * math.sqrt(FOUR_KT * 2 * STANDIN["rin"] * (corner["fhi"] - spice.CORNER["flo"]))
+    assert integrator(corner=corner)["noise_uvrms"] == pytest.approx(expected, rel=0.02)
+
+
+# PSRR
+
+def test_psrr_of_supply_capacitor(integrator):
+    assert integrator()["psrr_db"] == pytest.approx(psrr_db(STANDIN["cx"]), abs=0.2)
+
+
+def test_psrr_falls_6db_for_double_capacitor(integrator):
+    drop = integrator()["psrr_db"] - integrator(cx=2 * STANDIN["cx"])["psrr_db"]
+    assert drop == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_psrr_same_from_either_summing_node(integrator):
+    assert integrator(side="sumn")["psrr_db"] == pytest.approx(integrator()["psrr_db"], abs=0.01)
+
+
+# LOOP
+
+def test_loop_gain_at_1mhz(loop):
+    figures = loop()
+    assert figures["probe_f"] == pytest.approx(1e6, rel=1e-6)
+    dm, _ = loop_gains(figures["probe_f"], figures["values"])
+    assert figures["probe_mag"] == pytest.approx(abs(dm), rel=0.01)
+    assert figures["probe_deg"] == pytest.approx(math.degrees(np.angle(dm)), abs=1)
+
+
+def test_loop_probe_matches_open_loop_run(loop, tmp_path):
+    # The stand-in's inputs draw no current, so the loop opens exactly at them. A differential
+    # source drives the op-amp, the network hangs on its outputs alone, and the return at the
+    # summing nodes gives T = -v(returned)/v(injected).
+    figures = loop()
+    network = [
+        ".param vcm=0.9",
+        f".param rin={LOOP_PARAMS['rin']} co={LOOP_PARAMS['co']}",
+        "Vdd vdd 0 {vdd}",
+        "Vcm vcm 0 {vcm}",
+        "Vnet vnet 0 {vcm}",
+        "Ibias vdd ibias 5u",
+        "Vtp tp vcm dc 0 ac 0.5",
+        "Vtn tn vcm dc 0 ac -0.5",
+        "Xdut vdd 0 tp tn op on vcm ibias motlay_opamp",
+        "Rinp vnet sump {rin}",
+        "Rinn vnet sumn {rin}",
+        "Cop sump on {co}",
+        "Con sumn op {co}",
+        "Rfp sump on {rin}",
+        "Rfn sumn op {rin}",
+        "Clp op 0 {cload}",
+        "Cln on 0 {cload}",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {figures['probe_f']:.9g} {figures['probe_f']:.9g}",
+        "let t = -(v(sump) - v(sumn))/(v(tp) - v(tn))",
+        "let open_mag = mag(t)",
+        "let open_deg = 180/pi*cph(t)",
+        "print open_mag open_deg",
+        ".endc",
+        ".end",
+    ]
+    text = "\n".join(spice.header() + [OPAMP.rstrip("\n")] + network) + "\n"
+    code, log = spice.run(tmp_path, "* open-loop run of the stand-in op-amp\n" + text)
+    assert spice.clean(code, log), log[-3000:]
+    opened = spice.figures(log)
+    assert figures["probe_mag"] == pytest.approx(opened["open_mag"], rel=0.01)
+    assert figures["probe_deg"] == pytest.approx(opened["open_deg"], abs=1)
+
+
+def test_loop_crossing_and_margin(loop):
+    figures = loop()
+    frequency, margin = crossing(lambda f: loop_gains(f, figures["values"])[0])
+    assert figures["ugbw_mhz"] == pytest.approx(frequency / 1e6, rel=0.01)
+    assert figures["dm_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_dc_gain(loop):
+    # The bench's DC load on each output is R_f + R_in.
+    values = loop()["values"]
+    gain = values["gm1"] * values["r1"] * values["gm2"] * parallel(values["r2"], 2 * R_IN)
+    assert loop()["dc_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.2)
+
+
+@pytest.mark.parametrize("worse, values", [("cm", {"gmc": 0.1}), ("dm", {"c2": 10e-12})])
+def test_margin_is_lesser_loop(loop, worse, values):
+    figures = loop(**values)
+    dm_crossing, dm_margin = crossing(lambda f: loop_gains(f, figures["values"])[0])
+    cm_crossing, cm_margin = crossing(lambda f: loop_gains(f, figures["values"])[1])
+    assert figures["dm_phase_margin_deg"] == pytest.approx(dm_margin, abs=0.5)
+    assert figures["cm_phase_margin_deg"] == pytest.approx(cm_margin, abs=0.5)
+    assert figures["cm_crossing_mhz"] == pytest.approx(cm_crossing / 1e6, rel=0.01)
+
+    lesser = min(dm_margin, cm_margin)
+    assert (dm_margin < cm_margin - 5) if worse == "dm" else (cm_margin < dm_margin - 5)
+    assert figures["phase_margin_deg"] == pytest.approx(lesser, abs=0.5)
+    assert figures["phase_margin_deg"] == min(figures["dm_phase_margin_deg"], figures["cm_phase_margin_deg"])
+
+
+# R_t ON THE DESIGN
+
+def test_rt_formula_by_hand(design):
+    value = {name: design[f"op_{name}"] for name in OPERATING}
+    assert 5e3 < value["rinp"] < 50e3 and 5e3 < value["rinn"] < 50e3
+    assert all(value[name] > 0 for name in ["gm1", "gload", "gmsource", "gbsource", "gmsink", "gbsink", "rsource", "rsink"])
+
+    def conductance(gm, gmb, rs):
+        return (2 / 3 * gm + (gm + gmb) ** 2 * rs) / (1 + (gm + gmb) * rs) ** 2
+
+    req = 2 * (2 / 3) / value["gm1"] * (1 + value["gload"] / value["gm1"])
+    gsink = conductance(value["gmsink"], value["gbsink"], value["rsink"])
+    gsource = conductance(value["gmsource"], value["gbsource"], value["rsource"])
+    rt = value["rinp"] + value["rinn"] + req + value["rinp"] ** 2 * gsink + value["rinn"] ** 2 * gsource
+    assert design["req_kohm"] == pytest.approx(req / 1e3, rel=1e-6)
+    assert design["rt_formula_kohm"] == pytest.approx(rt / 1e3, rel=1e-6)
+
+    noise = value["sdiff"] / value["fourkt"]
+    assert value["fourkt"] == pytest.approx(FOUR_KT, rel=1e-3)
+    assert design["rt_noise_kohm"] == pytest.approx(noise / 1e3, rel=1e-6)
+    assert design["rt_error_pct"] == pytest.approx(100 * abs(noise / rt - 1), abs=1e-3)
+
+
+def test_integrated_noise_holds_thermal_floor(design):
+    # R_t is read at fpsrr, above the flicker corners, so 4kT R_t is the white floor of the
+    # input-referred density. Flicker noise of the pair and the DAC only adds to it in band.
+    band = spice.CORNER["fhi"] - spice.CORNER["flo"]
+    floor = 1e6 * math.sqrt(FOUR_KT * 1e3 * design["rt_noise_kohm"] * band)
+    assert floor < design["noise_uvrms"] < 2 * floor
+
+
+# BROKEN INPUTS
+
+@pytest.mark.parametrize("bench, damage", [
+    ("loop", "opamp cut in half"),
+    ("loop", "opamp missing"),
+    ("integrator", "integrator cut in half"),
+    ("integrator", "opamp missing under the real integrator"),
+])
+def test_broken_netlist_is_void(tmp_path, bench, damage):
+    cells = {
+        "opamp cut in half": [OPAMP[: len(OPAMP) // 2]],
+        "opamp missing": [],
+        "integrator cut in half": [INTEGRATOR[: len(INTEGRATOR) // 2]],
+        "opamp missing under the real integrator": [spice.cell("motlay_integrator")],
+    }[damage]
+    names = {
+        "loop": {"dc_gain_db", "ugbw_mhz", "phase_margin_deg"},
+        "integrator": {"noise_uvrms", "psrr_db", "rt_error_pct", "tau_error_pct", "supply_ua"},
+    }[bench]
+
+    code, log = spice.run(tmp_path, spice.deck(bench, cells))
+    assert code != 0 or spice.ERROR.search(log) or not names & set(spice.figures(log)), log[-2000:]

@@ -11,6 +11,8 @@ Drawn so far on sky130A:
 
 Every island ends in dummy gates tied off to the rail. Islands are arranged so that the two halves of a pair, or the reference and output units of a mirror, see the same mix of end and inner source regions, because with diffusion contacts of 185 Ohm (n+) and 585 Ohm (p+) each the source resistance otherwise gives tens to hundreds of uV of offset. The current-carrying bus (the pair's source, the mirror's rail) is drawn wider than the others. NMOS cells sit in a p+ substrate ring tied to vss and PMOS cells in an n+ n-well ring tied to vdd. Lengths are integers in nm, and a size below a rule minimum or off the 5 nm grid raises ValueError naming the rule.
 
+The first block is the sky130 integrator, so far as schematics: cells/sky130/motlay_opamp.spice and cells/sky130/motlay_integrator.spice, hand-written with the kit's devices. Its benches in benches/ (loop, integrator, jitter and hd3) are plain ngspice decks that print "name = value", and the design note doc/integrator_sky130.md gives the sizing, the operating points, the noise budget and every row's worst figure.
+
 ## Set-up
 
     make         # creates .venv when missing, builds every GDS and netlist into build/
@@ -21,5 +23,7 @@ The kits are read from `$PDK_ROOT` (sky130A, and ihp-sg13g2 once that kit table 
 ## Sign-off
 
 Sign-off is the `signoff` command, a tool this project needs but does not contain. `signoff run signoff/primitives_sky130.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, and our benches on the extracted netlists at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending with its reason.
+
+`signoff run signoff/integrator_sky130.toml` holds the integrator schematics to the specification at the three corners and over 30 mismatch samples until their layouts exist.
 
 `bash .ci/run` installs what is missing, runs the tests, builds everything and runs every signoff configuration, then prints signoff/pending.

@@ -1,0 +1,293 @@
+# sky130 first integrator, schematic
+
+The first integrator of the modulator is a fully differential active-RC
+integrator on sky130A. Two 12 kOhm input resistors and two 29.59 pF MiM
+feedback capacitors set R_in*C_o = T_s = 355.1 ns, and a return-to-zero
+current DAC feeds I_fb = vfs/R_in back into the summing nodes. The op-amp
+(motlay_opamp) is a two-stage Miller amplifier with an NMOS input pair, a
+class-AB output stage and a resistive common-mode sense. Both cells are
+hand-written SPICE with the kit's devices only (cells/sky130). Nothing here has
+a layout yet, so every figure below is a schematic figure.
+
+## Op-amp
+
+The first stage is an NMOS pair (nfet_01v8, 10/1 um, 100 fingers each side)
+on a 30 uA tail. Each load is split in two PMOS halves. One half is a fixed
+current source, and the other half takes its gate from the common-mode
+feedback. The two halves carry the same current when the output common mode
+equals vcm, so the tail and the fixed halves must change together.
+
+Each second stage is a PMOS common-source device with an NMOS sink. The sink's
+gate sits at the b7 bias through a 0.35 x 400 um res_high_po resistor and
+takes the first-stage node through an 8 x 8 um MiM capacitor, so above about
+1.5 MHz the sink moves with the PMOS device and the stage pushes and pulls.
+A DAC pulse asks each output for (I_fb + full-scale input current)(1 + (C_L +
+C_c)/C_o), about 71 uA at tt and more at fast_cold, where I_fb is 49.6 uA.
+A class-A stage at 80 uA starves at fast_cold, and the output common mode then
+dips by 70 mV after each pulse. The coupling capacitor is small because the
+first-stage nodes follow vdd, and the current that a larger capacitor draws
+from them costs PSRR. The
+sink devices are 1/1 um, so their quiescent current stays within a few
+percent over mismatch. With 0.5 um devices the supply of one sample reached
+307.8 uA.
+
+The Miller capacitors are 40 x 40 um MiM with a 2.85 x 13 um res_high_po
+nulling resistor. The resistor is above 1/g_m of the second stage, so its
+zero adds phase at the crossing, and small enough that the loop keeps about
+8 dB of gain margin (benches/review/gain_margin.sp). A 1.41 um wide resistor
+of the first plan left 2 dB at fast_cold with the class-AB stage.
+
+The output mean is sensed by two res_high_po resistors (0.35 x 100 um, about
+100 kOhm) with an 8 x 8 um MiM capacitor across each. One NMOS pair compares
+the sensed node (cms) with vcm, and its diode load drives the feedback half of
+the first-stage loads. The sense stays linear at any output swing, which the
+differential-difference pair of the first plan did not (second review, case 1).
+
+Every bias current is mirrored from ibias. The nfet unit is 8/4 um at 2.5 uA
+and the pfet unit 10/10 um at 2.5 uA.
+
+With DC feedback through resistors, the input common mode follows the
+outputs, and a state with both outputs low starves the pair. A small start-up
+branch (kick) turns on only when cms falls far below vcm and pulls the
+first-stage outputs down, which turns the second stages on. In normal
+operation its pull-down devices carry no current.
+
+| device | type | W/L (um) | fingers | current (tt) | function |
+|---|---|---|---|---|---|
+| XM1, XM2 | nfet | 10/1 | 100 | 14.7 uA | input pair |
+| XMT | nfet | 8/4 | 12 | 29.5 uA | tail |
+| XM3, XM4 | pfet | 10/10 | 3 | 7.4 uA | fixed half-loads |
+| XM3C, XM4C | pfet | 4/4 | 3 | 7.3 uA | feedback half-loads |
+| XM6P, XM6N | pfet | 10/0.5 | 16 | 79.7 uA at rest | second stages |
+| XM7P, XM7N | nfet | 1/1 | 16 | 79.7 uA at rest | class-AB sinks |
+| XCAP, XCAN | cap_mim_m3_1 | 8/8 | 1 | | sink coupling |
+| XRBP, XRBN | res_high_po | 0.35/400 | 1 | | sink bias resistors |
+| XMP7, XMB7 | pfet, nfet | 10/10, 1/1 | 4, 2 | 9.9 uA | sink bias |
+| XRZP, XRZN | res_high_po | 2.85/13 | 1 | | nulling resistors |
+| XCCP, XCCN | cap_mim_m3_1 | 40/40 | 1 | | Miller capacitors |
+| XRSP, XRSN | res_high_po | 0.35/100 | 1 | | common-mode sense |
+| XCSP, XCSN | cap_mim_m3_1 | 8/8 | 1 | | sense feed-forward |
+| XMCT | nfet | 8/4 | 4 | 9.6 uA | CMFB tail |
+| XM8, XM9 | nfet | 2/1 | 2 | 4.9, 4.7 uA | CMFB pair |
+| XMCD, XMCR | pfet | 4/4 | 2 | 4.9, 4.7 uA | CMFB diodes |
+| XMB0, XMBP, XMPB | nfet, nfet, pfet | 8/4, 8/4, 10/10 | 2, 1, 1 | 5, 2.5, 2.5 uA | bias |
+| XMSU, XMSD, XMKA, XMKB | pfet, nfet | 1/4, 0.42/1, 1/0.5 | 1 | 1 uA, 0 | start-up |
+
+## Integrator and DAC
+
+R_in is two units of res_high_po (1.41 x 24.85 um, about 6 kOhm) in series on
+each side. Every resistor of the DAC reference and degeneration is built from
+the same unit, so I_fb*R_in follows the resistor corner.
+
+The DAC reference is a fixed voltage across a resistor matched to R_in. A
+small OTA holds node rs at vcm, so 36 units carry I_r = vcm/(18 R_in). The
+PMOS reference mirror (XMPD, XMPA, XMPB, each with ten units of degeneration)
+gives I_r to rs and to the NMOS reference diode (XMND, 20 units). The DAC
+devices are ten times the reference devices, so I_fb = 10 I_r and
+I_fb*R_in = 0.5 V. The gate lines reach the DAC devices through res_high_po
+filters (0.35 x 200 um), and dacp and dacn are ports for the external 1 uF
+bypass capacitors that the second review asked for (case 2). The DAC source,
+cascode and sink gates sit on the port side of the filters.
+
+The PMOS source (XMDP, one unit of degeneration) has a PMOS cascode (XMDC)
+that shares its gate line. The cascode's W/L is five times that of the source,
+so the source keeps 0.15 to 0.21 V of V_sd. The NMOS sink (XMDN) has two units
+of degeneration. The source steers through PMOS switches and the sink through
+NMOS switches, to sump, to sumn, or to the vcm dump in the return-to-zero half.
+The PMOS switches take inverted drives from three small inverters in the cell.
+
+The switch drives are logic levels on vdd, so the gate of the sink switch that
+is on carries the supply ripple. Near saturation its source follows the gate,
+and the capacitance of the sink's drain node turns that into current into the
+summing node. The sink switches are therefore twelve fingers of 16/0.15 um,
+which keeps the switch in triode at slow_hot. At slow_cold it is still in
+saturation (table below), and PSRR there reads 37.1 dB
+(benches/review/dc_figures.sp), which no row holds.
+
+| device | type | W/L (um) | fingers | function |
+|---|---|---|---|---|
+| XRIP1/2, XRIN1/2 | res_high_po | 1.41/24.85 | 2 in series | R_in |
+| XCOP, XCON | cap_mim_m3_1 | 30.25/30.25 | 16 | C_o |
+| XMOT, XMOA, XMOB | nfet | 8/4, 4/4, 4/4 | 1 | reference OTA |
+| XMOC, XMOD | pfet | 4/4 | 1 | OTA load |
+| XCOG | cap_mim_m3_1 | 20/20 | 1 | OTA compensation |
+| XMR | nfet | 4/4 | 1 | OTA output device |
+| XMPD, XMPA, XMPB | pfet | 10/5 | 8 | reference mirror, 10 units each |
+| XRREF1 to 36 | res_high_po | 1.41/24.85 | 36 in series | reference resistor |
+| XMND | nfet | 10/10 | 4 | NMOS reference diode, 20 units |
+| XRFP, XRFN | res_high_po | 0.35/200 | 1 | gate-line filters |
+| XMDP | pfet | 10/5 | 80 | DAC source, 1 unit |
+| XMDC | pfet | 10/0.25 | 20 | source cascode |
+| XSPU, XSPD, XSPZ | pfet | 8/0.15 | 1 | source switches |
+| XMDN | nfet | 10/10 | 40 | DAC sink, 2 units |
+| XSNU, XSND, XSNZ | nfet | 16/0.15 | 12 | sink switches |
+
+## Changes to the plan
+
+The plan (architecture, "The integrator") asks for NMOS steering switches, no
+cascode and a class-A output stage. These changes came out of the schematic
+work. One fresh reviewer was given the requirements, the plan and the first
+seven changes, and the findings are in the design review table (P1 to P7). The
+class-AB stage is the plan's own preferred option, taken after P7.
+
+- The source switches are PMOS. An NMOS switch between the PMOS source and a
+  0.9 V summing node needs its gate well above vdd at slow_hot.
+- The PMOS source has a cascode on the same gate line, so its drain node
+  follows vdd and its drain capacitance does not couple ripple into the
+  summing node.
+- The reference is an OTA loop that holds a resistor matched to R_in at vcm,
+  and the gate lines are filtered.
+- The op-amp has a start-up branch.
+- The loop bench reads the common-mode loop by injection at vcm, and
+  phase_margin_deg is the lower of the two margins (second review, case 3).
+- The output stage is class AB, with capacitively coupled NMOS sinks.
+- vcm is a fixed 0.9 V port on sky130, as in the plan.
+
+## Operating points
+
+The operating points below come from benches/review/r1_operating_points.sp
+with the DAC held in the up state and the inductor feedback of the
+integrator bench (`benches/review/run benches/review/r1_operating_points.sp
+CORNER`, run on 2026-12-23). slow_cold is ss, -40 C, 1.62 V with the
+passives high. The margin is |V_ds| - |V_dsat|, and a negative margin is a
+device in triode.
+
+| device | slow_cold | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| XM1 (pair) | 168 mV | 418 mV | 310 mV | 551 mV |
+| XM2 (pair) | 111 mV | 344 mV | 236 mV | 475 mV |
+| XMT (tail) | 212 mV | 257 mV | 293 mV | 236 mV |
+| XM3 (fixed half-load) | 924 mV | 745 mV | 550 mV | 875 mV |
+| XM6P (second stage) | 648 mV | 821 mV | 618 mV | 1020 mV |
+| XM7P (class-AB sink) | 749 mV | 713 mV | 665 mV | 749 mV |
+| XMCT (CMFB tail) | 57 mV | 85 mV | 74 mV | 92 mV |
+| XM8 (CMFB pair) | 17 mV | 219 mV | 88 mV | 377 mV |
+| XMR (reference OTA output) | -37 mV | 224 mV | 169 mV | 326 mV |
+| XMPB (reference mirror) | 34 mV | 242 mV | 98 mV | 398 mV |
+| XMDP (DAC source) | 67 mV | 106 mV | 107 mV | 109 mV |
+| XMDC (source cascode) | 1 mV | 230 mV | 87 mV | 367 mV |
+| XMDN (DAC sink) | 218 mV | 300 mV | 253 mV | 317 mV |
+| XSNU (on sink switch) | 45 mV | -89 mV | -56 mV | -115 mV |
+| XSPU (on source switch) | 115 mV | -27 mV | -164 mV | 57 mV |
+
+The slow and cold crossing is the tight point (R1 of the design review). dacp
+sits at 0.105 V there, so the reference OTA's output device XMR is just in
+triode and the source cascode XMDC is at the edge. The DAC still delivers
+37.7 uA against 41.5 uA at tt, and I_fb*R_in is 1.1 % off vfs
+(benches/review/dc_figures.sp at slow_cold), because the reference loop sets
+the current and not the device margins. The CMFB pair
+keeps 17 mV. The switches are meant to be in triode. The start-up pull-downs
+carry no current at any corner.
+
+## Noise
+
+Per-device integrated noise at slow_hot, 20 Hz to 22 kHz, input-referred
+(`benches/review/run benches/review/r6_noise_budget.sp slow_hot`, grouped
+by benches/review/noise_table.py, run on 2026-12-23). That deck uses
+ngspice's own totals, which run one grid step past 20 kHz, to 22.4 kHz, so
+its total reads 7.65 uVrms where the integrator bench, which integrates by
+trapezoids to exactly 22 kHz, reads 7.50 uVrms.
+
+| device | uVrms^2 | share |
+|---|---|---|
+| XM1, XM2 (pair) | 10.69, 10.66 | 36.5 % |
+| XRIP, XRIN (R_in) | 7.07, 7.08 | 24.2 % |
+| XRDP (source degeneration) | 9.00 | 15.4 % |
+| XRDN (sink degeneration) | 5.72 | 9.8 % |
+| XMDP (DAC source) | 2.15 | 3.7 % |
+| XMDN (DAC sink) | 2.09 | 3.6 % |
+| XM3C, XM4C (feedback half-loads) | 1.50, 1.51 | 5.2 % |
+| XM3, XM4 (fixed half-loads) | 0.42, 0.42 | 1.4 % |
+| total of the deck | 58.5 | 7.65 uVrms |
+
+The pair's share is mostly flicker noise, which is why the pair is 1000 um^2
+a side. The reference branches and the class-AB bias resistors do not
+appear, because each stays below 0.2 % of the total. At 100 kHz, above the flicker
+corners, R_t reads 66.2 kOhm by .noise against 57.2 kOhm from the
+operating-point formula at tt (15.7 %).
+
+## Figures
+
+Every row of the specification on the schematic. Run A is one whole
+`signoff run signoff/integrator_sky130.toml` of 2026-12-23, with its 30
+samples at tt. Run B is `signoff sim signoff/integrator_sky130.toml
+integrator --corner C` of the same day for C = slow_hot and fast_cold, each
+with 30 samples at its own corner, which no row asks for.
+
+| row | limit | tt | slow_hot | fast_cold | 30 samples at tt |
+|---|---|---|---|---|---|
+| noise_uvrms | <= 8 uVrms | 6.20 | 7.50 | 5.30 | 6.22 |
+| dc_gain_db | >= 60 dB | 67.1 | 64.1 | 69.2 | 66.6 |
+| ugbw_mhz | >= 10 MHz | 15.6 | 10.8 | 21.5 | 15.0 |
+| phase_margin_deg (lower of DM and CM) | >= 55 deg | 69.0 | 75.7 | 61.2 | 67.2 |
+| supply_ua | <= 300 uA | 274.4 | 265.3 | 286.7 | 287.9 |
+| psrr_db | >= 50 dB | 59.4 | 54.1 | 59.5 | 58.4 |
+| rt_error_pct | <= 20 % | 15.7 | | | |
+| jitter_error_pct | <= 15 % | 1.21 | | | |
+| hd3_dbc (stretch) | <= -70 dBc | -112.1 | -113.2 | -110.5 | |
+| tau_error_pct (stretch) | <= 10 % | 2.3 | **37.6** | **24.4** | 2.8 |
+| cm_error_mv | <= 50 mV | 19.6 | 18.2 | 28.2 | 31.3 |
+| fs_error_pct | <= 5 % | 0.38 | 0.50 | 0.39 | 1.21 |
+
+All figures are from run A, where the 30-sample column of a row without a
+sample row of its own comes from the same samples. Every binding row is met
+at the three corners and over the 30 samples. The untrimmed time constant
+(stretch) is off by the spread of res_high_po and the MiM capacitor, and needs
+a trim.
+
+The common-mode margin is 73.8, 78.1 and 69.9 degrees at the three corners,
+with the common-mode loop crossing at 2.4, 1.7 and 3.1 MHz. The gain margin of
+the differential loop is 8.7, 9.4 and 7.8 dB, with the phase crossing 180
+degrees at 76, 67 and 84 MHz (benches/review/gain_margin.sp through
+benches/review/run, 2026-12-23). The output offsets from vcm over the 30
+samples at tt are -7.8 to 15.9 mV, and the op-amp's own offset in the loop
+bench is -6.1 to 5.6 mV.
+
+Over 30 samples at their own corner (run B), which no row asks for, the
+integrator bench reads the following. The supply of the one sample with the
+highest class-AB quiescent current passes 300 uA at fast_cold.
+
+| figure | slow_hot | fast_cold |
+|---|---|---|
+| noise_uvrms | 7.48 to 7.52 | 5.28 to 5.35 |
+| psrr_db | 52.3 to 56.1 | 58.8 to 61.5 |
+| supply_ua | 253.2 to 276.3 | 269.4 to 303.2 |
+| cm_error_mv | 12.3 to 30.6 | 27.2 to 41.2 |
+| fs_error_pct | 0.18 to 1.29 | 0.12 to 1.22 |
+| sum_excursion_mv | 39.0 to 80.4 | 48.9 to 66.8 |
+
+### Full-scale transient (R2)
+
+A full-scale sine at f_s/128 runs for 136 periods with the DAC running. The
+largest summing-node excursion from vcm during a pulse is 50.6, 49.5 and
+67.4 mV at tt, slow_hot and fast_cold, and the outputs reach 1.36, 1.25 and
+1.48 V (run A). Over the 30 samples at tt the excursion is 41 to 97 mV.
+
+### Attempts on the way
+
+Each of these was run at the corner named, on scratch copies of the cells,
+and is not kept.
+
+| change | figure |
+|---|---|
+| class A at 88.8 uA, 4/0.15 um sink switches | cm_error_mv 67.5 mV at fast_cold |
+| class A, four fingers of 16/0.15 um | cm_error_mv 70.3 mV, psrr_db 47.7 dB at slow_hot |
+| class A, 16 x 16 um sense capacitors | cm_error_mv 79.4 mV at fast_cold |
+| class AB, 40 x 40 um coupling, 1.41 um nulling resistor | 16 degrees of margin at tt |
+| class AB, 40 x 40 um coupling, 2.85 um nulling resistor | cm_error_mv 10 mV, psrr_db 47.1 dB at tt |
+| class AB, 0.5 um sinks from a single 1/0.5 um diode | supply_ua 307.8 uA in one sample at tt |
+| idle class-AB helper beside a class-A sink | cm_error_mv 60.5 to 83.7 mV at fast_cold |
+| eight fingers of sink switch | psrr_db 50.5 dB at slow_hot |
+| sixteen fingers and the narrow cascode | psrr_db 55.6 dB at tt and fast_cold |
+
+With four fingers of sink switch, holding the drives quiet raised PSRR at
+slow_hot from 45.3 to 50.3 dB, so the drive path and the DAC source path were
+of similar size there. With the cells as they are, the quiet drives of
+benches/review/psrr_drives.sp read 59.0, 54.0 and 60.6 dB against 59.4, 54.1
+and 59.5 dB with the drives on vdd (tt, slow_hot, fast_cold, run on
+2026-12-23), so the sink switch no longer sets PSRR.
+
+## Time
+
+Run A took 235 s on eight cores. The same run on two cores (taskset to two
+CPUs) took 726 s, 2026-12-23.
