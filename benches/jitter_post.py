@@ -1,32 +1,14 @@
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from records import RecordError, load, main
+
 COLUMNS = ["time", "diff", "dw", "ts", "em"]
 SAMPLE = 0.95  # of a period, late in the rz half and clear of the next jittered edge
 LEAST_PERIODS = 50
 STEP_SPREAD = 0.05
-
-
-class RecordError(Exception):
-    pass
-
-
-def load(path: Path) -> dict[str, np.ndarray]:
-    if not path.is_file():
-        raise RecordError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != COLUMNS:
-        raise RecordError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    try:
-        table = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise RecordError(f"{path} is garbled: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != len(COLUMNS) or not np.all(np.isfinite(table)):
-        raise RecordError(f"{path} holds no usable table")
-    return dict(zip(COLUMNS, table.T))
 
 
 def constant(records: list[dict], name: str) -> float:
@@ -95,19 +77,9 @@ def figures(jittered: dict, edge_free: dict) -> dict[str, float]:
     }
 
 
-def main() -> int:
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
-    try:
-        if not folder:
-            raise RecordError("no run folder: pass one or set SIGNOFF_DIR")
-        result = figures(load(Path(folder) / "jitter_run.txt"), load(Path(folder) / "edge_free_run.txt"))
-    except RecordError as error:
-        print(f"jitter_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def run(folder: Path) -> dict[str, float]:
+    return figures(load(folder / "jitter_run.txt", COLUMNS), load(folder / "edge_free_run.txt", COLUMNS))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("jitter_post", run))

@@ -34,8 +34,8 @@ percent over mismatch. With 0.5 um devices the supply of one sample reached
 The Miller capacitors are 40 x 40 um MiM with a 2.85 x 13 um res_high_po
 nulling resistor. The resistor is above 1/g_m of the second stage, so its
 zero adds phase at the crossing, and small enough that the loop keeps about
-8 dB of gain margin (benches/review/gain_margin.sp). A 1.41 um wide resistor
-of the first plan left 2 dB at fast_cold with the class-AB stage.
+8 dB of gain margin (benches/review/gain_margin.sp). The 1.41 um wide resistor
+of the class-A schematic left 2 dB at fast_cold with the class-AB stage.
 
 The output mean is sensed by two res_high_po resistors (0.35 x 100 um, about
 100 kOhm) with an 8 x 8 um MiM capacitor across each. One NMOS pair compares
@@ -289,5 +289,22 @@ and 59.5 dB with the drives on vdd (tt, slow_hot, fast_cold, run on
 
 ## Time
 
-Run A took 235 s on eight cores. The same run on two cores (taskset to two
-CPUs) took 726 s, 2026-12-23.
+Run A took 235 s on eight cores, and the same run on two cores (taskset to
+two CPUs) took 726 s. The sky130 models load and solve an operating point in
+0.18 s with the include lines that signoff writes, so the time goes into the
+transients of the integrator bench, about a minute each for 33 runs.
+
+The CI budget below is rebuilt from one whole `bash .ci/run` on a clean clone
+with an empty HOME, run on two cores (taskset) on 2026-12-23. The rows still
+to come keep the plan's figures.
+
+| step | measured on two cores | plan |
+|---|---|---|
+| install (venv present on this machine's Python) | 14 s | 3 min |
+| build every GDS and netlist | 0 s | 2 min |
+| pytest, 118 tests with the bench comparisons | 144 s | 4 min |
+| signoff, sky130 primitive grid | 10 s | 10 min for both grids |
+| signoff, sky130 integrator on the schematic | 688 s | 20 min |
+| signoff, sg13g2 integrator | not built | 10 min |
+| schematic check, three corners, both kits | not built | 8 min |
+| whole run | 857 s | 60 min limit |
