@@ -311,3 +311,69 @@ names what covers each finding in this project.
      - Row cm_error_mv, at most 28.2 mV at the three corners (signoff run
        of 2026-12-23), against 70.3 mV with the class-A stage at
        fast_cold. The fixed vcm of 0.9 V (change 7) was found sound.
+
+Review of the class-AB output stage
+-----------------------------------
+
+After P7 the output stage became class AB, the plan's preferred option. A
+second fresh reviewer was given the plan, the locked limits and a description
+of the stage, and ran decks of their own with their own first stage and an
+ideal DAC. Those decks are kept in benches/review/class_ab_review (gen.py
+writes them, and runall.sh runs them).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P8. The class-AB stage saves no supply
+     - The sinks idle at 80 uA, so the total stays near 274 uA instead of
+       the 155 uA that the plan expects from class AB. With the sinks cut to
+       30 uA the second stage cuts off and the common mode moves 62 mV. The
+       sink is AC-coupled, so DAC pattern tones below its corner (f_s/8,
+       f_s/16) fall to the class-A part.
+     - high
+     - The supply row holds (286.7 uA at fast_cold, 287.9 uA over 30
+       samples), so the idle current stays. The full-scale sine of the
+       integrator bench runs every data pattern of a first-order loop
+       across its range.
+     - Rows supply_ua and cm_error_mv (signoff run of 2026-12-23). A
+       DC-coupled class-AB bias that would reach the plan's 155 uA is not
+       built.
+   * - P9. The sink bias does not track I_fb at fast_cold
+     - The sink current is fixed by ibias while the pulse current scales
+       with 1/R_in, so at fast_cold the PMOS device falls to 6 uA during a
+       pulse in the reviewer's deck and only the coupled boost holds the
+       common mode.
+     - medium
+     - Not taken yet. The reviewer proposes to derive the b7 current from
+       the DAC reference.
+     - Row cm_error_mv reads 28.2 mV at fast_cold and 27.2 to 41.2 mV over
+       30 samples there (run B of the design note).
+   * - P10. The sink bias adds noise
+     - One b7 diode per side adds 0.65 to 0.86 uVrms in quadrature.
+     - low
+     - One b7 diode serves both sides in the cell, so its noise is common
+       mode.
+     - The per-device noise table at slow_hot, where neither the b7 diode
+       nor the bias resistors reach 0.2 % of the total.
+   * - P11. The resistor values in the description
+     - In the kit model the 0.35 x 400 um resistor is 443 kOhm and the
+       nulling resistor 1.61 kOhm, which puts the coupling corner near
+       1.3 MHz at tt and 1.0 MHz at slow_hot.
+     - low
+     - The cell comment and the design note give the corner as about
+       1.3 MHz.
+     - cells/sky130/motlay_opamp.spice.
+   * - P12. A second DC state with both outputs low
+     - Without a nodeset the reviewer's op-amp, which has no start-up
+       branch, settled with its outputs near 0.06 V.
+     - low
+     - The cell has the start-up branch of P5, and every bench sets a
+       nodeset at vcm.
+     - benches/review/r1_operating_points.sp, which finds the start-up
+       pull-downs off at every corner.

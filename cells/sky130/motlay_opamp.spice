@@ -21,7 +21,7 @@ XM4C b cmc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=3
 
 * SECOND STAGES
 * Class AB. Each NMOS sink takes its first-stage node through a small MiM
-* capacitor above about 1.5 MHz and sits at the b7 bias below it, so a DAC pulse
+* capacitor above about 1.3 MHz and sits at the b7 bias below it, so a DAC pulse
 * turns one device up as the other turns down and neither output stage starves.
 * The first-stage nodes follow vdd, and the current that a larger capacitor
 * draws from them costs PSRR.

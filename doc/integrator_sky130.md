@@ -20,7 +20,7 @@ equals vcm, so the tail and the fixed halves must change together.
 Each second stage is a PMOS common-source device with an NMOS sink. The sink's
 gate sits at the b7 bias through a 0.35 x 400 um res_high_po resistor and
 takes the first-stage node through an 8 x 8 um MiM capacitor, so above about
-1.5 MHz the sink moves with the PMOS device and the stage pushes and pulls.
+1.3 MHz the sink moves with the PMOS device and the stage pushes and pulls.
 A DAC pulse asks each output for (I_fb + full-scale input current)(1 + (C_L +
 C_c)/C_o), about 71 uA at tt and more at fast_cold, where I_fb is 49.6 uA.
 A class-A stage at 80 uA starves at fast_cold, and the output common mode then
