@@ -128,7 +128,9 @@ The plan (architecture, "The integrator") asks for NMOS steering switches, no
 cascode and a class-A output stage. These changes came out of the schematic
 work. One fresh reviewer was given the requirements, the plan and the first
 seven changes, and the findings are in the design review table (P1 to P7). The
-class-AB stage is the plan's own preferred option, taken after P7.
+class-AB stage is the plan's own preferred option, taken after P7, and a
+second fresh reviewer saw it alone (P8 to P12). Its idle current keeps the
+supply near the class-A figure, not at the 155 uA that the plan expects (P8).
 
 - The source switches are PMOS. An NMOS switch between the PMOS source and a
   0.9 V summing node needs its gate well above vdd at slow_hot.
