@@ -82,7 +82,8 @@ Findings
        inductors and prints outp_offset_mv and outn_offset_mv (2.9 and
        2.3 mV at tt). rt_error_pct reads 15.7 % at tt. The tests in
        tests/test_loop_integrator.py check the noise integration against
-       4kTRB and the R_t formula by hand.
+       4kTRB and the R_t formula against its own recalculation from the
+       printed operating point.
    * - R5. Mismatch rails the bench op-amp
      - 100 MOhm of DC feedback against R_in gives an offset gain of 6668. With
        sigma(dV_th) = 0.74 mV an offset above 0.18 mV rails a sky130 output,
@@ -168,7 +169,7 @@ Findings
        resistor, and 8.69 times its flicker noise
        (case2_sink_mirror_noise.sp). With one ibias diode feeding the sink
        and the PMOS reference the ratio is 19.3 (case2_dac_mirror_noise.sp).
-       A hand calculation from the budget gives 13.9 uVrms (19.9 uVrms for
+       A calculation from the budget gives 13.9 uVrms (19.9 uVrms for
        the whole chain) against 8 uVrms.
      - high
      - The budget counts every reference branch at its mirror ratio. The
@@ -303,7 +304,7 @@ names what covers each finding in this project.
    * - P7. The class-A bias loses its margin at fast_cold
      - At fast_cold I_fb rises with the low resistor corner while the
        output bias does not, so the ratio to the pulse current falls from
-       1.3 towards 1.05 (hand calculation).
+       1.3 towards 1.05 (a calculation from the plan's formula).
      - medium
      - Class AB, as the plan prefers. The NMOS sinks take the first-stage
        nodes through 8 x 8 um MiM capacitors, and the nulling resistor is

@@ -32,7 +32,7 @@ def parallel(*impedances):
     return 1 / sum(1 / impedance for impedance in impedances)
 
 
-# HAND MODELS
+# ANALYTIC MODELS
 
 def psrr_db(cx):
     # The output common mode is held, so the summing nodes sit at AC ground for the input and the
@@ -147,6 +147,41 @@ def test_psrr_same_from_either_summing_node(integrator):
     assert integrator(side="sumn")["psrr_db"] == pytest.approx(integrator()["psrr_db"], abs=0.01)
 
 
+# DAC, TIME CONSTANT, COMMON MODE AND SUPPLY
+
+@pytest.mark.parametrize("sink, source", [(40e-6, 44e-6), (44e-6, 40e-6)])
+def test_fs_error_reads_larger_side(integrator, sink, source):
+    vfs = spice.CORNER["vfs"]
+    expected = 100 * max(abs(sink * STANDIN["rin"] / vfs - 1), abs(source * STANDIN["rin"] / vfs - 1))
+    assert integrator(ifb=sink, ifbsrc=source)["fs_error_pct"] == pytest.approx(expected, abs=0.02)
+
+
+def test_fs_error_zero_at_matched_full_scale(integrator):
+    current = spice.CORNER["vfs"] / STANDIN["rin"]
+    assert integrator(ifb=current, ifbsrc=current)["fs_error_pct"] < 0.02
+
+
+@pytest.mark.parametrize("scale", [0.9, 1.1])
+def test_tau_error_follows_time_constant(integrator, scale):
+    expected = 100 * abs(STANDIN["rin"] * scale * STANDIN["co"] * spice.CORNER["fs"] - 1)
+    assert integrator(co=scale * STANDIN["co"])["tau_error_pct"] == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("offset", [0.02, -0.03])
+def test_common_mode_error_and_offsets(integrator, offset):
+    figures = integrator(cmo=offset)
+    assert figures["cm_error_mv"] == pytest.approx(1000 * abs(offset), abs=0.1)
+    assert figures["outp_offset_mv"] == pytest.approx(1000 * offset, abs=0.1)
+    assert figures["outn_offset_mv"] == pytest.approx(1000 * offset, abs=0.1)
+
+
+def test_supply_reads_average_current(integrator):
+    # The DAC sources of the stand-in are ideal and return to vss, so vdd carries RSUP and the
+    # bench's own bias current into ibias.
+    bias = spice.value(re.search(r"(?m)^Ibias vdd ibias (\S+)$", (spice.BENCHES / "integrator.sp").read_text())[1])
+    assert integrator(rsup=6e3)["supply_ua"] == pytest.approx(1e6 * (spice.VDD / 6e3 + bias), rel=1e-3)
+
+
 # LOOP
 
 def test_loop_gain_at_1mhz(loop):
@@ -229,7 +264,7 @@ def test_margin_is_lesser_loop(loop, worse, values):
 
 # R_t ON THE DESIGN
 
-def test_rt_formula_by_hand(design):
+def test_rt_formula_recomputed(design):
     value = {name: design[f"op_{name}"] for name in OPERATING}
     assert 5e3 < value["rinp"] < 50e3 and 5e3 < value["rinn"] < 50e3
     assert all(value[name] > 0 for name in ["gm1", "gload", "gmsource", "gbsource", "gmsink", "gbsink", "rsource", "rsink"])

@@ -1,8 +1,10 @@
-* Stand-in integrator with an ideal op-amp, for the noise and PSRR arithmetic of benches/integrator.sp
+* Stand-in integrator with an ideal op-amp, for the arithmetic of benches/integrator.sp
 .subckt motlay_integrator vdd vss inp inn outp outn sump sumn vcm ibias up dn rz dacp dacn
-+ params: rin=12k co=29.59p cx=20f ifb=40u
++ params: rin=12k co=29.59p cx=20f ifb=40u ifbsrc=40u cmo=0 rsup=1e15
 
-XOA vss sump sumn outp outn vcm standin_core
+* The outputs sit cmo above vcm.
+VCMO cmref vcm {cmo}
+XOA vss sump sumn outp outn cmref standin_core
 
 * INPUT RESISTORS AND INTEGRATING CAPACITORS
 * The resistors are the only noisy elements on the signal path.
@@ -16,10 +18,13 @@ CON sumn outp {co}
 * which must not be exactly zero.
 CX vdd sump {cx}
 
+* SUPPLY CURRENT
+RSUP vdd vss {rsup} noisy=0
+
 * DAC
 * Ideal sources in the up state, so the bench finds a sink and a source current.
 ISINK sump vss {ifb}
-ISOURCE vss sumn {ifb}
+ISOURCE vss sumn {ifbsrc}
 
 * OPERATING-POINT PROBES
 * The bench reads gm of XMDP and XMDN and the voltages at dps and dns. Every

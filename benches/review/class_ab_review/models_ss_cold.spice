@@ -1,12 +1,12 @@
 * minimal model set: ss fets, res_typical__cap_typical passives
 .option scale=1.0u
 .param mc_mm_switch=0 mc_pr_switch=0
-.include "/opt/pdk/sky130A/libs.tech/ngspice/parameters/lod.spice"
-.include "/opt/pdk/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__ss.pm3.spice"
-.include "/opt/pdk/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__mismatch.corner.spice"
-.include "/opt/pdk/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8__ss.corner.spice"
-.include "/opt/pdk/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8__mismatch.corner.spice"
-.include "/opt/pdk/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice"
-.include "/opt/pdk/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice"
-.include "/opt/pdk/sky130A/libs.tech/ngspice/sky130_fd_pr__model__linear.model.spice"
-.include "/opt/pdk/sky130A/libs.tech/ngspice/capacitors/sky130_fd_pr__model__cap_mim.model.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/ngspice/parameters/lod.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__ss.pm3.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__mismatch.corner.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8__ss.corner.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8__mismatch.corner.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/ngspice/sky130_fd_pr__model__linear.model.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/ngspice/capacitors/sky130_fd_pr__model__cap_mim.model.spice"

@@ -1,8 +1,8 @@
 * dac_slow_hot: DAC reference, PMOS source stack, NMOS sink stack, start-up sense device (ss, res_high__cap_high, 125 C, 1.62 V)
 .param mc_mm_switch=0 mc_pr_switch=0
-.include /opt/pdk/sky130A/libs.tech/ngspice/corners/ss.spice
-.include /opt/pdk/sky130A/libs.tech/ngspice/r+c/res_high__cap_high.spice
-.include /opt/pdk/sky130A/libs.tech/ngspice/r+c/res_high__cap_high__lin.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/corners/ss.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_high__cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_high__cap_high__lin.spice
 .temp 125
 .param vdd=1.62 lu=24.6
 .subckt u a b

@@ -1,8 +1,8 @@
 * kick_fast_cold: trip level of the start-up sense device nfet 0.42/1 against a 1 uA pull-up (ff, -40 C, 1.98 V)
 .param mc_mm_switch=0 mc_pr_switch=0
-.include /opt/pdk/sky130A/libs.tech/ngspice/corners/ff.spice
-.include /opt/pdk/sky130A/libs.tech/ngspice/r+c/res_low__cap_low.spice
-.include /opt/pdk/sky130A/libs.tech/ngspice/r+c/res_low__cap_low__lin.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/corners/ff.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_low__cap_low.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_low__cap_low__lin.spice
 .temp -40
 Vdd vdd 0 1.98
 Vc cms 0 0.9

@@ -1,8 +1,8 @@
 * kick_slow_hot: trip level of the start-up sense device nfet 0.42/1 against a 1 uA pull-up (ss, 125 C, 1.62 V)
 .param mc_mm_switch=0 mc_pr_switch=0
-.include /opt/pdk/sky130A/libs.tech/ngspice/corners/ss.spice
-.include /opt/pdk/sky130A/libs.tech/ngspice/r+c/res_high__cap_high.spice
-.include /opt/pdk/sky130A/libs.tech/ngspice/r+c/res_high__cap_high__lin.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/corners/ss.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_high__cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_high__cap_high__lin.spice
 .temp 125
 Vdd vdd 0 1.62
 Vc cms 0 0.9

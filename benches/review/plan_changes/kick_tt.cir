@@ -1,8 +1,8 @@
 * kick_tt: trip level of the start-up sense device nfet 0.42/1 against a 1 uA pull-up (tt, 27 C, 1.8 V)
 .param mc_mm_switch=0 mc_pr_switch=0
-.include /opt/pdk/sky130A/libs.tech/ngspice/corners/tt.spice
-.include /opt/pdk/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice
-.include /opt/pdk/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/corners/tt.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice
 .temp 27
 Vdd vdd 0 1.8
 Vc cms 0 0.9

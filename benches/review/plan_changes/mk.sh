@@ -1,6 +1,6 @@
 #!/bin/sh
 # usage: mk.sh name mos rc temp vdd
-L=/opt/pdk/sky130A/libs.tech/ngspice
+L='$PDK_ROOT/sky130A/libs.tech/ngspice'
 cat > dac_$1.cir <<EOD
 * dac_$1: DAC reference, PMOS source stack, NMOS sink stack, start-up sense device ($2, $3, $4 C, $5 V)
 .param mc_mm_switch=0 mc_pr_switch=0

@@ -1,5 +1,5 @@
 #!/bin/sh
-L=/opt/pdk/sky130A/libs.tech/ngspice
+L='$PDK_ROOT/sky130A/libs.tech/ngspice'
 cat > kick_$1.cir <<EOD
 * kick_$1: trip level of the start-up sense device nfet 0.42/1 against a 1 uA pull-up ($2, $4 C, $5 V)
 .param mc_mm_switch=0 mc_pr_switch=0

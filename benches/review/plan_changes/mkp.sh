@@ -1,5 +1,5 @@
 #!/bin/sh
-L=/opt/pdk/sky130A/libs.tech/ngspice
+L='$PDK_ROOT/sky130A/libs.tech/ngspice'
 cat > psrr_$1.cir <<EOD
 * psrr_$1: vdd to summing-node current of the PMOS DAC source at 100 kHz, with and without the cascode ($2, $3, $4 C, $5 V)
 .param mc_mm_switch=0 mc_pr_switch=0

@@ -1,8 +1,8 @@
 * ota02_ss_cold: degeneration cut to 0.2 V; dac deck with a 5T NMOS-input OTA instead of the ideal one; DAC reference, PMOS source stack, NMOS sink stack, start-up sense device (ss, res_typical__cap_typical, -40 C, 1.62 V)
 .param mc_mm_switch=0 mc_pr_switch=0
-.include /opt/pdk/sky130A/libs.tech/ngspice/corners/ss.spice
-.include /opt/pdk/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice
-.include /opt/pdk/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/corners/ss.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice
 .temp -40
 .param vdd=1.62 lu=24.6
 .subckt u a b lu=24.6

@@ -1,8 +1,8 @@
 * ota_tt: dac deck with a 5T NMOS-input OTA instead of the ideal one; DAC reference, PMOS source stack, NMOS sink stack, start-up sense device (tt, res_typical__cap_typical, 27 C, 1.8 V)
 .param mc_mm_switch=0 mc_pr_switch=0
-.include /opt/pdk/sky130A/libs.tech/ngspice/corners/tt.spice
-.include /opt/pdk/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice
-.include /opt/pdk/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/corners/tt.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice
 .temp 27
 .param vdd=1.8 lu=24.6
 .subckt u a b

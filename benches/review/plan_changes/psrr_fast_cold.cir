@@ -1,8 +1,8 @@
 * psrr_fast_cold: vdd to summing-node current of the PMOS DAC source at 100 kHz, with and without the cascode (ff, res_low__cap_low, -40 C, 1.98 V)
 .param mc_mm_switch=0 mc_pr_switch=0
-.include /opt/pdk/sky130A/libs.tech/ngspice/corners/ff.spice
-.include /opt/pdk/sky130A/libs.tech/ngspice/r+c/res_low__cap_low.spice
-.include /opt/pdk/sky130A/libs.tech/ngspice/r+c/res_low__cap_low__lin.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/corners/ff.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_low__cap_low.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_low__cap_low__lin.spice
 .temp -40
 .param vdd=1.98 lu=24.6
 .subckt u a b

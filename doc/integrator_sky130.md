@@ -304,7 +304,7 @@ to come keep the plan's figures.
 |---|---|---|
 | install (venv present on this machine's Python) | 14 s | 3 min |
 | build every GDS and netlist | 0 s | 2 min |
-| pytest, 118 tests with the bench comparisons | 144 s | 4 min |
+| pytest, 118 tests with the bench comparisons (126 since) | 144 s | 4 min |
 | signoff, sky130 primitive grid | 10 s | 10 min for both grids |
 | signoff, sky130 integrator on the schematic | 688 s | 20 min |
 | signoff, sg13g2 integrator | not built | 10 min |

@@ -1,6 +1,6 @@
 # Second review of the integrator plan
 
-The second review looked at four parts of the sky130 integrator plan that the first review left open: the common-mode sense, the reference branches of the DAC mirrors, the common-mode loop and the DAC full scale. We decided each case with a short ngspice 45 run on the sky130 models, or with a hand calculation from the figures of such a run where the block it needs is not built yet. The section "Findings" of "Design review" lists the cases as C1 to C4 with their fixes and checks. This note holds the decks, the commands and the figures.
+The second review looked at four parts of the sky130 integrator plan that the first review left open: the common-mode sense, the reference branches of the DAC mirrors, the common-mode loop and the DAC full scale. We decided each case with a short ngspice 45 run on the sky130 models, or with a calculation from the figures of such a run where the block it needs is not built yet. The section "Findings" of "Design review" lists the cases as C1 to C4 with their fixes and checks. This note holds the decks, the commands and the figures.
 
 ## Decks and corners
 
@@ -90,7 +90,7 @@ The mirror multiplies the reference branch's noise current by the ratio N = 8.3,
 
 The degeneration is 0.20 V on the sink and 0.19 V on the source, which carries 39.9 uA against 42.1 uA in the sink. The noise currents are about 5% above the earlier figures (0.287 nA and 0.824 nA for the sink deck). The committed decks integrate up to 22 kHz on a linear sweep. A sweep of 20 points a decade ends at 20 kHz and gives 0.287 nA and 0.823 nA, which matches the earlier figures. The ratios, which decide the case, are unchanged.
 
-The hand calculation takes the "Noise budget" section of "motlay architecture" and the R_t of "Noise in mixed continuous-time switched-capacitor sigma-delta modulators" (section 3, eqn 13). At the mirror ratio of 8.3 the DAC term of 38 kOhm becomes 38 x 9.3 = 353 kOhm, so R_t is 394 kOhm and the white noise is 6.2 x sqrt(394/79) = 13.9 uVrms. With the whole-chain ratio of 19.3, R_t is 812 kOhm and the noise 19.9 uVrms. On sg13g2 (ratio 5) the same calculation gives 250 kOhm and 11.0 uVrms, which was not simulated. Note that the noise row itself will see the reference branches once they are in the cell. The budget and the R_t formula of rt_error_pct are what miss them.
+The calculation takes the "Noise budget" section of "motlay architecture" and the R_t of "Noise in mixed continuous-time switched-capacitor sigma-delta modulators" (section 3, eqn 13). At the mirror ratio of 8.3 the DAC term of 38 kOhm becomes 38 x 9.3 = 353 kOhm, so R_t is 394 kOhm and the white noise is 6.2 x sqrt(394/79) = 13.9 uVrms. With the whole-chain ratio of 19.3, R_t is 812 kOhm and the noise 19.9 uVrms. On sg13g2 (ratio 5) the same calculation gives 250 kOhm and 11.0 uVrms, which was not simulated. Note that the noise row itself will see the reference branches once they are in the cell. The budget and the R_t formula of rt_error_pct are what miss them.
 
 On-chip filtering does not help in band. `benches/review/run benches/review/case2_sink_mirror_noise.sp slow_hot` gives 71.2 kOhm from the NMOS gate line to ground at 20 Hz, so a pole at 20 Hz needs 112 nF (bypass_20hz_nf). With 1 uF on each gate line the reference branches add 0.015% of the own white noise power and 0.7% of the own flicker noise.
 
@@ -105,7 +105,7 @@ Each figure comes from `benches/review/run benches/review/case3_cmfb_mirror_pole
 | 50/4 um | 2.48 pF | 4.24 MHz | 3.74 MHz | 4.78 MHz |
 | 20/2 um | 0.51 pF | 18.9 MHz | 16.7 MHz | 21.4 MHz |
 
-The half-loads carry 7.8 to 7.9 uA each in these runs. If the common-mode crossing sat near the differential one at fast_cold (27 MHz), the mirror pole would take 52 to 80 degrees on top of the 24 degrees of p2, and the loop would oscillate. This is a hand calculation from the poles above, because no op-amp exists to run. No binding row sees it. The loop probe is differential, .ac and .noise linearise about the DC point, and the supply transient only averages the current.
+The half-loads carry 7.8 to 7.9 uA each in these runs. If the common-mode crossing sat near the differential one at fast_cold (27 MHz), the mirror pole would take 52 to 80 degrees on top of the 24 degrees of p2, and the loop would oscillate. This is a calculation from the poles above, because no op-amp exists to run. No binding row sees it. The loop probe is differential, .ac and .noise linearise about the DC point, and the supply transient only averages the current.
 
 The common-mode crossing also moves with swing in the differential-difference sense of C1, whose transconductance changes by a factor of about 500 (50.4 uS to 0.10 uS at slow_cold). The resistive sense of C1 is needed before a small-signal common-mode margin means anything.
 
@@ -127,4 +127,4 @@ The fix needs a fixed voltage, and vcm is the only reference the block receives.
 
 - Nothing was simulated on sg13g2.
 - The common-mode phase margin of C3 and the DC gain cost of the resistive sense need the op-amp, which is not built.
-- The noise figures in uVrms of C2 and the phase figures of C3 are hand calculations from the runs above.
+- The noise figures in uVrms of C2 and the phase figures of C3 are calculations from the runs above.
