@@ -3,9 +3,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 KITS := sky130
 
-.PHONY: all build test clean
+.PHONY: all build check test clean
 
-all: build
+all: build check
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -15,6 +15,13 @@ $(PY): pyproject.toml
 
 build: $(PY)
 	@for kit in $(KITS); do $(PY) -m motlay build --kit $$kit --out build || exit 1; done
+
+# Both layout checks read every GDS that the build wrote and fail the make on a miss.
+check: build
+	@for kit in $(KITS); do \
+		$(PY) -m motlay check centroid --kit $$kit build/$$kit/gds/*.gds || exit 1; \
+		$(PY) -m motlay check ring --kit $$kit build/$$kit/gds/*.gds || exit 1; \
+	done
 
 test: $(PY)
 	$(PY) -m pytest -q

@@ -48,6 +48,22 @@ Itail_pfet_large vdd s_pfet_large {itail}
 Va_pfet_large da_pfet_large cmp 0
 Vb_pfet_large db_pfet_large cmp 0
 
+* CROSS-QUAD PAIRS
+xcq_nfet_small da_cq_nfet_small db_cq_nfet_small gan gbn s_cq_nfet_small 0 pair_crossquad_nfet_small
+Itail_cq_nfet_small s_cq_nfet_small 0 {itail}
+Va_cq_nfet_small cmn da_cq_nfet_small 0
+Vb_cq_nfet_small cmn db_cq_nfet_small 0
+
+xcq_nfet_typical da_cq_nfet_typical db_cq_nfet_typical gan gbn s_cq_nfet_typical 0 pair_crossquad_nfet_typical
+Itail_cq_nfet_typical s_cq_nfet_typical 0 {itail}
+Va_cq_nfet_typical cmn da_cq_nfet_typical 0
+Vb_cq_nfet_typical cmn db_cq_nfet_typical 0
+
+xcq_pfet_large da_cq_pfet_large db_cq_pfet_large gap gbp s_cq_pfet_large vdd pair_crossquad_pfet_large
+Itail_cq_pfet_large vdd s_cq_pfet_large {itail}
+Va_cq_pfet_large da_cq_pfet_large cmp 0
+Vb_cq_pfet_large db_cq_pfet_large cmp 0
+
 .control
 set num_threads=1
 dc Vdiff -1m 1m 1m
@@ -60,6 +76,13 @@ foreach pair nfet_small nfet_typical nfet_large pfet_small pfet_typical pfet_lar
   let offset = -2e-3*imbalance[1]/(imbalance[2] - imbalance[0])
   let offset_uv = 1e6*abs(offset)
   echo pair_abba_$pair $&offset V
+  print offset_uv
+end
+foreach pair nfet_small nfet_typical pfet_large
+  let imbalance = i(va_cq_$pair) - i(vb_cq_$pair)
+  let offset = -2e-3*imbalance[1]/(imbalance[2] - imbalance[0])
+  let offset_uv = 1e6*abs(offset)
+  echo pair_crossquad_$pair $&offset V
   print offset_uv
 end
 .endc

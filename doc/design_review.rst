@@ -139,10 +139,11 @@ Findings
        sky130) against a tolerance of one 5 nm grid step.
      - medium
      - The array is drawn as ABBA repeats with dummy ends.
-     - Today the resistor array and the centroid check stand in
-       signoff/pending as not built. To come in Step 3 (resistor array and
-       centroid check): the check on every resistor-array point of the grid,
-       and a test in which an ABAB array must fail it.
+     - ``motlay check centroid``, which ``make`` runs on every cell of the
+       grid, the resistor-array points among them
+       (tests/test_checks.py::test_every_grid_cell_passes_both_checks), and
+       tests/test_checks.py::test_abab_resistor_array_fails, in which an ABAB
+       array drawn from the same segments must fail it.
    * - C1. The differential-difference CMFB pair loses control at normal
        output swing
      - One DAC pulse moves each output by I_fb*(T_s/2)/C_o = 0.25 V, and

@@ -24,6 +24,24 @@ def build(args) -> int:
     return 0
 
 
+def check(args) -> int:
+    from motlay.checks import centroid, rings
+    from motlay.checks.extract import read_gds
+    from motlay.checks.layout import extract
+
+    kit = kits.load(args.kit)
+    judge = {"centroid": centroid.check, "ring": rings.check}[args.check]
+    failed = False
+    for path in args.gds:
+        layout = read_gds(Path(path))
+        passed, lines = judge(kit, extract(kit, layout, args.cell))
+        for line in lines:
+            print(f"{args.check} {line}")
+        failed |= not passed
+    print(f"{args.check}: {'FAIL' if failed else 'PASS'} on {len(args.gds)} layouts")
+    return 1 if failed else 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="motlay")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -32,10 +50,16 @@ def main(argv=None) -> int:
     build_parser.add_argument("--out", default="build")
     build_parser.add_argument("cells", nargs="*")
     build_parser.set_defaults(run=build)
+    check_parser = commands.add_parser("check", help="run a layout check on GDS files")
+    check_parser.add_argument("check", choices=["centroid", "ring"])
+    check_parser.add_argument("gds", nargs="+")
+    check_parser.add_argument("--kit", required=True)
+    check_parser.add_argument("--cell", help="the cell to check, when a layout has several top cells")
+    check_parser.set_defaults(run=check)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except ValueError as error:
+    except (ValueError, OSError) as error:
         print(f"motlay: {error}", file=sys.stderr)
         return 1
 

@@ -56,7 +56,7 @@ def mirror_errors(log: str) -> dict[str, float]:
 
 def pair_offsets(log: str) -> dict[str, float]:
     """Signed offsets in uV, checked against the magnitudes printed for signoff."""
-    signed = {cell: 1e6 * float(volts) for cell, volts in re.findall(rf"(?m)^(pair_abba_\w+) ({NUMBER}) V$", log)}
+    signed = {cell: 1e6 * float(volts) for cell, volts in re.findall(rf"(?m)^(pair_(?:abba|crossquad)_\w+) ({NUMBER}) V$", log)}
     magnitudes = [float(value) for value in re.findall(rf"(?m)^offset_uv = ({NUMBER})$", log)]
     assert magnitudes == pytest.approx([abs(value) for value in signed.values()], rel=1e-4, abs=1e-6)
     return signed
@@ -114,7 +114,8 @@ def test_pair_intact(tmp_path, netlists):
 def test_pair_reads_planted_offset(tmp_path, netlists):
     # 1 mV on the A gate of the nfet pair is nulled by v(ga) - v(gb) = -1 mV, and 1 mV on the
     # B gate of the pfet pair by +1 mV. The linear extrapolation adds well under 1 %.
-    planted = {"pair_abba_nfet_typical": ("ga", -1000), "pair_abba_pfet_large": ("gb", 1000)}
+    planted = {"pair_abba_nfet_typical": ("ga", -1000), "pair_abba_pfet_large": ("gb", 1000),
+               "pair_crossquad_nfet_small": ("gb", 1000)}
     cells = [plant(netlists[cell], planted[cell][0], 1e-3) if cell in planted else netlists[cell] for cell in PAIRS]
 
     code, log = simulate(tmp_path, "pair", cells)

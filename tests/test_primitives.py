@@ -7,7 +7,7 @@ from motlay.draw.mos import arrange, orient
 from motlay.grid import GRID, build_cell
 from motlay.primitives import mirror, pair
 
-CELLS = GRID["sky130"]
+CELLS = [entry for entry in GRID["sky130"] if entry["primitive"] in ("pair", "mirror")]
 
 
 @pytest.fixture(scope="module")

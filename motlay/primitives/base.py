@@ -30,13 +30,43 @@ class Device:
 
 
 @dataclass
+class Resistor:
+    name: str
+    model: str
+    plus: str
+    minus: str
+    body: str
+    w: int
+    l: int
+    group: str
+
+    def spice(self) -> str:
+        return (f"X{self.name} {self.plus} {self.minus} {self.body} {self.model} "
+                f"w={self.w / 1000:g} l={self.l / 1000:g}")
+
+
+@dataclass
+class Capacitor:
+    name: str
+    model: str
+    top: str
+    bottom: str
+    w: int
+    l: int
+    group: str
+
+    def spice(self) -> str:
+        return f"X{self.name} {self.top} {self.bottom} {self.model} w={self.w / 1000:g} l={self.l / 1000:g}"
+
+
+@dataclass
 class Primitive:
     name: str
     kit: Kit
     layout: kdb.Layout
     cell: kdb.Cell
     ports: list[str]
-    devices: list[Device] = field(default_factory=list)
+    devices: list[Device | Resistor | Capacitor] = field(default_factory=list)
     pins: dict[str, list[kdb.Box]] = field(default_factory=dict)
 
     def spice(self) -> str:
@@ -62,6 +92,27 @@ def new_canvas(kit: Kit, name: str) -> Canvas:
     layout = kdb.Layout()
     layout.dbu = 0.001
     return Canvas(kit, layout, layout.create_cell(name))
+
+
+def ring_around(canvas: Canvas, kind: str, margin: int = RING_MARGIN) -> tuple[kdb.Box, kdb.Box]:
+    """A ring of the given kind around everything drawn so far; returns its inner and outer boxes."""
+    content = canvas.bbox()
+    inner = kdb.Box(content.left - margin, content.bottom - margin, content.right + margin, content.top + margin)
+    return inner, draw_ring(canvas, kind, inner)
+
+
+def tie_rail_buses(canvas: Canvas, buses: list, inner: kdb.Box, outer: kdb.Box):
+    """Runs each rail bus out to both sides of the ring and drops it onto the ring's met1."""
+    kit = canvas.kit
+    width = ring_width(canvas)
+    enclosure = kit.rule("met1.via1_enclosure_end")
+    size = kit.rule("via1.size")
+    for bus in buses:
+        canvas.box("met2", outer.left, bus.y0, bus.x0, bus.y1)
+        canvas.box("met2", bus.x1, bus.y0, outer.right, bus.y1)
+        for x0 in (outer.left, inner.right):
+            for x in cut_positions(x0 + enclosure, x0 + width - enclosure, size, kit.rule("via1.space"), kit.grid):
+                via_column(canvas, x + size // 2, bus.y0, bus.y1)
 
 
 def mos_row_primitive(kit: Kit, name: str, kind: str, w: int, l: int, fingers: int,
@@ -90,22 +141,8 @@ def mos_row_primitive(kit: Kit, name: str, kind: str, w: int, l: int, fingers: i
     draw_buses(canvas, buses)
 
     # RING AND RAIL TIES
-    margin = RING_MARGIN
-    content = canvas.bbox()
-    inner = kdb.Box(content.left - margin, content.bottom - margin, content.right + margin, content.top + margin)
-    ring_kind = "nwell" if device["well"] else "substrate"
-    outer = draw_ring(canvas, ring_kind, inner)
-    width = ring_width(canvas)
-    enclosure = kit.rule("met1.via1_enclosure_end")
-    size = kit.rule("via1.size")
-    for (side, net), bus in buses.items():
-        if net != rail:
-            continue
-        canvas.box("met2", outer.left, bus.y0, bus.x0, bus.y1)
-        canvas.box("met2", bus.x1, bus.y0, outer.right, bus.y1)
-        for x0 in (outer.left, inner.right):
-            for x in cut_positions(x0 + enclosure, x0 + width - enclosure, size, kit.rule("via1.space"), kit.grid):
-                via_column(canvas, x + size // 2, bus.y0, bus.y1)
+    inner, outer = ring_around(canvas, "nwell" if device["well"] else "substrate")
+    tie_rail_buses(canvas, [bus for bus in buses.values() if bus.net == rail], inner, outer)
 
     # PORT LABELS
     primitive = Primitive(name, kit, canvas.layout, canvas.cell, ports)

@@ -1,0 +1,227 @@
+import klayout.db as kdb
+import pytest
+
+from motlay.checks import centroid, rings
+from motlay.checks.centroid import Group, offsets
+from motlay.checks.extract import read_gds
+from motlay.checks.layout import extract
+from motlay.cli import main
+from motlay.grid import GRID, build_cell
+
+ENTRIES = {entry["cell"]: entry for entry in GRID["sky130"]}
+
+
+def built(kit, tmp_path, cell):
+    gds, _ = build_cell(kit, ENTRIES[cell]).write(tmp_path)
+    return gds
+
+
+def layer(kit, layout, name):
+    return layout.layer(*kit.layer(name))
+
+
+def mim(kit, cell, top, bottom, x, y, size=2000):
+    """A bare MiM unit centred on (x, y) in nm, plates labelled top and bottom."""
+    layout = cell.layout()
+    half = size // 2
+    plate = kdb.Box(x - half, y - half, x + half, y + half)
+    cell.shapes(layer(kit, layout, "met3")).insert(plate.enlarged(140, 140))
+    cell.shapes(layer(kit, layout, "capm")).insert(plate)
+    cell.shapes(layer(kit, layout, "via3")).insert(kdb.Box(x - 100, y - 100, x + 100, y + 100))
+    cell.shapes(layer(kit, layout, "met4")).insert(plate)
+    cell.shapes(layer(kit, layout, "met4_label")).insert(kdb.Text(top, kdb.Trans(x, y)))
+    cell.shapes(layer(kit, layout, "met3_label")).insert(
+        kdb.Text(bottom, kdb.Trans(x - half - 70, y)))
+
+
+def capacitor_layout(kit, units):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("synthetic")
+    for unit in units:
+        mim(kit, cell, *unit)
+    return layout
+
+
+def cross(kit, shift):
+    """A at left and right, B above and below, one B unit moved right by shift nm."""
+    return capacitor_layout(kit, [
+        ("ta", "ba", -10000, 0), ("ta", "ba", 10000, 0),
+        ("tb", "bb", shift, -10000), ("tb", "bb", 0, 10000),
+    ])
+
+
+# CENTROID
+
+def test_centroid_at_one_grid_step_passes(sky130):
+    passed, lines = centroid.check(sky130, extract(sky130, cross(sky130, 2 * sky130.grid)))
+    assert passed, lines
+    assert "5.00 nm apart" in lines[0]
+
+
+def test_centroid_one_step_past_tolerance_fails(sky130):
+    passed, lines = centroid.check(sky130, extract(sky130, cross(sky130, 4 * sky130.grid)))
+    assert not passed
+    assert "10.00 nm apart" in lines[0] and "MISS" in lines[0]
+
+
+def test_centroid_equals_hand_calculation(sky130):
+    # 2 um unit at x = 0 and 4 um unit at x = 12 um: (4 * 0 + 16 * 12) / 20 = 9.6 um
+    layout = capacitor_layout(sky130, [("ta", "ba", 0, 0, 2000), ("ta", "ba", 12000, 0, 4000),
+                                       ("tb", "bb", 9600, 10000, 2000)])
+    found = {group.label: group for group in centroid.groups(sky130, extract(sky130, layout))}
+    group = found["cap_mim_m3_1 {ba, ta}"]
+    assert group.area_nm2 == 20_000_000
+    assert group.centroid == pytest.approx((9600, 0), abs=0.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_centroid_groups_in_both_orders(sky130, order):
+    units = [("ta", "ba", -10000, 0), ("ta", "ba", 10000, 0),
+             ("tb", "bb", 20, -10000), ("tb", "bb", 0, 10000)]
+    passed, lines = centroid.check(sky130, extract(sky130, capacitor_layout(sky130, units[::order])))
+    assert not passed
+    assert "10.00 nm apart" in lines[0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_pair_is_reported_first_in_both_orders(order):
+    found = [Group("nfet", frozenset({"a"}), 1, (0, 0)), Group("nfet", frozenset({"b"}), 1, (3, 0)),
+             Group("nfet", frozenset({"c"}), 1, (0, 20))]
+    worst = offsets(found[::order])[0]
+    assert worst.distance_nm == pytest.approx((3 ** 2 + 20 ** 2) ** 0.5)
+    assert {next(iter(worst.first.nets)), next(iter(worst.second.nets))} == {"b", "c"}
+
+
+def test_groups_of_other_kinds_are_not_compared():
+    found = [Group("nfet", frozenset({"a"}), 1, (0, 0)), Group("pfet", frozenset({"b"}), 1, (100, 0))]
+    assert offsets(found) == []
+
+
+def test_one_group_alone_fails(sky130):
+    layout = capacitor_layout(sky130, [("ta", "ba", 0, 0)])
+    passed, lines = centroid.check(sky130, extract(sky130, layout))
+    assert not passed
+    assert "no two matched groups" in lines[0]
+
+
+def test_abab_resistor_array_fails(sky130, tmp_path):
+    from tests.test_resistor import abab_resistor_primitive
+
+    gds, _ = abab_resistor_primitive(sky130).write(tmp_path)
+    passed, lines = centroid.check(sky130, extract(sky130, read_gds(gds)))
+    assert not passed, lines
+
+
+@pytest.mark.parametrize("cell", [entry["cell"] for entry in GRID["sky130"]])
+def test_every_grid_cell_passes_both_checks(sky130, tmp_path, cell):
+    layout = read_gds(built(sky130, tmp_path, cell))
+    extraction = extract(sky130, layout)
+    for judge in (centroid.check, rings.check):
+        passed, lines = judge(sky130, extraction)
+        assert passed, lines
+
+
+# RING
+
+def open_ring(kit, layout, side):
+    """Removes the tap of one side of the outermost ring."""
+    cell = layout.top_cells()[0]
+    tap = layer(kit, layout, "tap")
+    box = kdb.Region(cell.begin_shapes_rec(tap)).bbox()
+    width = kit.rule("licon.size") + 2 * kit.rule("licon.tap_enclosure")
+    cut = {"left": kdb.Box(box.left, box.bottom + width, box.left + width, box.top - width),
+           "top": kdb.Box(box.left + width, box.top - width, box.right - width, box.top)}[side]
+    shapes = cell.shapes(tap)
+    for shape in list(shapes.each_overlapping(cut)):
+        shapes.erase(shape)
+
+
+@pytest.mark.parametrize("side", ["left", "top"])
+def test_ring_with_one_side_removed_fails(sky130, tmp_path, side):
+    layout = read_gds(built(sky130, tmp_path, "pair_abba_nfet_small"))
+    open_ring(sky130, layout, side)
+    passed, lines = rings.check(sky130, extract(sky130, layout))
+    assert not passed
+    assert any("not inside a closed substrate ring" in line for line in lines), lines
+
+
+def test_ring_on_the_wrong_net_fails(sky130, tmp_path):
+    layout = read_gds(built(sky130, tmp_path, "pair_abba_nfet_small"))
+    cell = layout.top_cells()[0]
+    for name in ("met1_label", "met1_pin"):
+        shapes = cell.shapes(layer(sky130, layout, name))
+        for shape in list(shapes.each()):
+            if shape.is_text() and shape.text_string == "vss":
+                shapes.replace(shape, kdb.Text("vref", shape.text_trans))
+    passed, lines = rings.check(sky130, extract(sky130, layout))
+    assert not passed
+    assert any("on net vref, not vss" in line for line in lines), lines
+
+
+def add_mos(kit, layout, x, y, well):
+    cell = layout.top_cells()[0]
+    cell.shapes(layer(kit, layout, "diff")).insert(kdb.Box(x, y, x + 420, y + 420))
+    cell.shapes(layer(kit, layout, "poly")).insert(kdb.Box(x + 135, y - 130, x + 285, y + 550))
+    implant = "psdm" if well else "nsdm"
+    cell.shapes(layer(kit, layout, implant)).insert(kdb.Box(x - 125, y - 125, x + 545, y + 545))
+    if well:
+        cell.shapes(layer(kit, layout, "nwell")).insert(kdb.Box(x - 180, y - 180, x + 600, y + 600))
+
+
+def test_device_outside_its_ring_fails(sky130, tmp_path):
+    layout = read_gds(built(sky130, tmp_path, "pair_abba_nfet_small"))
+    box = layout.top_cells()[0].bbox()
+    add_mos(sky130, layout, box.right + 2000, box.bottom, well=False)
+    passed, lines = rings.check(sky130, extract(sky130, layout))
+    assert not passed
+    assert sum("not inside" in line for line in lines) == 1, lines
+
+
+def test_pfet_in_a_substrate_ring_fails(sky130, tmp_path):
+    layout = read_gds(built(sky130, tmp_path, "pair_abba_nfet_small"))
+    extraction = extract(sky130, layout)
+    hole = extraction.rings[0].holes.bbox()
+    add_mos(sky130, layout, hole.left + 1000, hole.bottom + 1000 - 3000, well=True)
+    extraction = extract(sky130, layout)
+    passed, lines = rings.check(sky130, extraction)
+    assert not passed
+    assert any("pfet" in line and "closed nwell ring" in line for line in lines), lines
+
+
+def test_layout_without_a_ring_fails(sky130):
+    passed, lines = rings.check(sky130, extract(sky130, cross(sky130, 0)))
+    assert not passed
+    assert "no closed tap ring" in lines[0]
+
+
+# FILES
+
+@pytest.mark.parametrize("check", ["centroid", "ring"])
+def test_missing_gds_fails(tmp_path, capsys, check):
+    assert main(["check", check, "--kit", "sky130", str(tmp_path / "absent.gds")]) == 1
+    assert "absent.gds" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("check", ["centroid", "ring"])
+def test_garbled_gds_fails(tmp_path, capsys, check):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 10)
+    assert main(["check", check, "--kit", "sky130", str(path)]) == 1
+    assert "garbled.gds" in capsys.readouterr().err
+
+
+def test_unknown_kit_fails(tmp_path, capsys):
+    assert main(["check", "ring", "--kit", "nokit", str(tmp_path / "absent.gds")]) == 1
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_one_failing_layout_fails_the_command(sky130, tmp_path, capsys):
+    good = built(sky130, tmp_path, "pair_abba_nfet_small")
+    bad = tmp_path / "open.gds"
+    layout = read_gds(good)
+    open_ring(sky130, layout, "left")
+    layout.write(str(bad))
+    assert main(["check", "ring", "--kit", "sky130", str(good), str(bad)]) == 1
+    assert main(["check", "ring", "--kit", "sky130", str(good)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "ring: PASS on 1 layouts"

@@ -1,0 +1,252 @@
+import math
+import re
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+import spice
+from motlay.checks.extract import read_gds
+from motlay.draw.resistor import DUMMY, shortest_length, slot_positions
+from motlay.grid import GRID, build_cell
+from motlay.primitives import resistor_array
+from motlay.primitives.resistor import abba_sequence, resistor_row_primitive
+
+ARRAYS = [entry for entry in GRID["sky130"] if entry["primitive"] == "resistor_array"]
+NAMES = [entry["cell"] for entry in ARRAYS]
+STANDIN = spice.case("standin_resistor.spice")
+
+
+def abab_resistor_primitive(kit):
+    """Four segments each of A and B in ABAB order, whose centroids lie one pitch apart."""
+    sequence = [DUMMY] + ["A", "B"] * 4 + [DUMMY]
+    return resistor_row_primitive(kit, "resistor_abab", 1410, 10000, sequence)
+
+
+@pytest.fixture(scope="module")
+def built(sky130, tmp_path_factory):
+    out = tmp_path_factory.mktemp("resistors")
+    result = {}
+    for entry in ARRAYS:
+        primitive = build_cell(sky130, entry)
+        gds, _ = primitive.write(out)
+        result[entry["cell"]] = (entry, primitive, gds)
+    return result
+
+
+# DRAWN DEVICES
+
+def drawn_resistors(kit, gds: Path) -> list[tuple[frozenset[str], int, int, tuple[float, float], int]]:
+    """Bodies found as poly over polyres, each with its nets, w, l, centre and area in nm."""
+    layout = read_gds(gds)
+    top = list(layout.top_cells())[0]
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+
+    def polygons(name):
+        return l2n.make_polygon_layer(layout.layer(*kit.layer(name)), name)
+
+    def texts(name):
+        return l2n.make_text_layer(layout.layer(*kit.layer(name)), name)
+
+    poly, polyres, tap, psdm = polygons("poly"), polygons("polyres"), polygons("tap"), polygons("psdm")
+    licon, li, mcon = polygons("licon"), polygons("li"), polygons("mcon")
+    met1, via1, met2 = polygons("met1"), polygons("via1"), polygons("met2")
+    body, head, ptap = poly & polyres, poly - polyres, tap & psdm
+    for region, name in ((body, "body"), (head, "head"), (ptap, "ptap")):
+        l2n.register(region, name)
+    l2n.extract_devices(kdb.DeviceExtractorResistor("res", 1.0), {"R": body, "C": head})
+
+    for layer in (head, ptap, licon, li, mcon, met1, via1, met2):
+        l2n.connect(layer)
+    for lower, upper in ((head, licon), (ptap, licon), (licon, li), (li, mcon), (mcon, met1),
+                         (met1, via1), (via1, met2), (met1, texts("met1_label")), (met2, texts("met2_label"))):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+
+    bodies = body.merged()
+    found = []
+    for device in l2n.netlist().circuit_by_name(top.name).each_device():
+        nets = frozenset(device.net_for_terminal(terminal.id()).expanded_name()
+                         for terminal in device.device_class().terminal_definitions())
+        where = device.trans.disp
+        point = kdb.Point(round(where.x / layout.dbu), round(where.y / layout.dbu))
+        piece = bodies.interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        assert piece.count() == 1, f"{piece.count()} bodies under the device at {where}"
+        centre = piece.bbox().center()
+        found.append((nets, round(device.parameter("W") * 1000), round(device.parameter("L") * 1000),
+                      (centre.x, centre.y), piece.area()))
+    return found
+
+
+def centroids(found) -> dict[frozenset[str], tuple[float, float]]:
+    """Area-weighted body centroid of every group of devices on the same two nets."""
+    members: dict[frozenset[str], list] = {}
+    for nets, _, _, centre, area in found:
+        if len(nets) > 1:
+            members.setdefault(nets, []).append((centre, area))
+    result = {}
+    for nets, bodies in members.items():
+        total = sum(area for _, area in bodies)
+        result[nets] = (sum(centre[0] * area for centre, area in bodies) / total,
+                        sum(centre[1] * area for centre, area in bodies) / total)
+    return result
+
+
+@pytest.mark.parametrize("cell", NAMES)
+def test_drawn_segment_count_equals_netlist(sky130, built, cell):
+    _, primitive, gds = built[cell]
+    layout = read_gds(gds)
+    top = list(layout.top_cells())[0]
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(*sky130.layer("poly"))))
+    polyres = kdb.Region(top.begin_shapes_rec(layout.layer(*sky130.layer("polyres"))))
+    assert (poly & polyres).merged().count() == len(primitive.devices)
+
+
+@pytest.mark.parametrize("cell", NAMES)
+def test_drawn_nets_and_sizes_equal_netlist(sky130, built, cell):
+    entry, primitive, gds = built[cell]
+    drawn = Counter((nets, w, l) for nets, w, l, _, _ in drawn_resistors(sky130, gds))
+    listed = Counter((frozenset((d.plus, d.minus)), d.w, d.l) for d in primitive.devices)
+    assert drawn == listed
+    assert sum(d.group == DUMMY for d in primitive.devices) == 2 * entry["dummies"]
+    assert all(d.plus == d.minus == "vss" for d in primitive.devices if d.group == DUMMY)
+
+
+@pytest.mark.parametrize("cell", NAMES)
+def test_group_centroids_coincide(sky130, built, cell):
+    entry, _, gds = built[cell]
+    found = centroids(drawn_resistors(sky130, gds))
+    assert len(found) == entry["resistors"]
+    points = list(found.values())
+    assert all(math.dist(point, points[0]) <= sky130.grid for point in points), found
+
+
+def test_abab_row_centroids_lie_one_pitch_apart(sky130, tmp_path):
+    primitive = abab_resistor_primitive(sky130)
+    gds, _ = primitive.write(tmp_path)
+    found = centroids(drawn_resistors(sky130, gds))
+    a, b = found[frozenset(("ap", "an"))], found[frozenset(("bp", "bn"))]
+    assert b[0] - a[0] == 1410 + sky130.rule("poly.space")
+    assert a[1] == b[1]
+
+
+# CONTACT HEADS
+
+@pytest.mark.parametrize("w, slots", [(350, 1), (690, 1), (1410, 2), (2850, 4), (5730, 8)])
+def test_slots_per_head_follow_rpm1g_to_rpm1k(sky130, w, slots):
+    assert len(slot_positions(sky130, w)) == slots
+
+
+@pytest.mark.parametrize("cell", NAMES)
+def test_drawn_slots_are_licon1b_by_licon1c(sky130, built, cell):
+    entry, primitive, gds = built[cell]
+    layout = read_gds(gds)
+    top = list(layout.top_cells())[0]
+    licon = kdb.Region(top.begin_shapes_rec(layout.layer(*sky130.layer("licon"))))
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(*sky130.layer("poly"))))
+    slots = [box.bbox() for box in licon.interacting(poly).each()]
+    assert len(slots) == 2 * len(slot_positions(sky130, entry["w"])) * len(primitive.devices)
+    assert {(box.width(), box.height()) for box in slots} == {(190, 2000)}
+
+
+# PARAMETERS AT AND PAST THE RULES
+
+def test_shortest_legal_length_draws(sky130):
+    assert shortest_length(sky130) == 510
+    primitive = resistor_array(sky130, "shortest", w=350, l=510)
+    assert len(primitive.devices) == 6
+
+
+@pytest.mark.parametrize("bad, match", [
+    ({"w": 1000}, "res_high_po widths"),
+    ({"w": 1410.0}, "integers"),
+    ({"l": 505}, r"P\+ poly\.1a"),
+    ({"l": 10002}, "grid"),
+    ({"segments": 3}, "segments"),
+    ({"segments": 0}, "segments"),
+    ({"segments": 2.0}, "segments"),
+    ({"resistors": 1}, "resistors"),
+    ({"dummies": 0}, "dummies"),
+])
+def test_bad_parameters_raise(sky130, bad, match):
+    with pytest.raises(ValueError, match=match):
+        resistor_array(sky130, "bad", **bad)
+
+
+@pytest.mark.parametrize("sequence, match", [
+    (["A", "B", "B", "A"], "dummy"),
+    ([DUMMY, "A", "b", DUMMY], "capital"),
+    ([DUMMY, DUMMY], "not a dummy"),
+])
+def test_bad_rows_raise(sky130, sequence, match):
+    with pytest.raises(ValueError, match=match):
+        resistor_row_primitive(sky130, "bad", 1410, 10000, sequence)
+
+
+def test_mirrored_repeats():
+    assert abba_sequence(2, 2, 1) == [DUMMY, "A", "B", "B", "A", DUMMY]
+    assert abba_sequence(3, 4, 1) == [DUMMY] + list("ABCCBAABCCBA") + [DUMMY]
+
+
+# BUILDS
+
+def test_builds_are_byte_identical(sky130, tmp_path):
+    entry = ARRAYS[-1]
+    first, _ = build_cell(sky130, entry).write(tmp_path / "one")
+    second, _ = build_cell(sky130, entry).write(tmp_path / "two")
+    assert first.read_bytes() == second.read_bytes()
+
+
+# BENCH ARITHMETIC
+
+def standin(values: dict[str, dict[str, float]]) -> str:
+    """The stand-in arrays with the resistances given for each cell."""
+    text = STANDIN
+    for cell, resistances in values.items():
+        block = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends {cell}$", text)[0]
+        text = spice.edit(text, block, spice.with_params(block, **resistances))
+    return text
+
+
+def ratio_errors(log: str) -> dict[str, float]:
+    figures, cell = {}, None
+    for line in log.splitlines():
+        if line.strip() in NAMES:
+            cell = line.strip()
+        elif match := re.fullmatch(rf"ratio_error_pct = ({spice.NUMBER})", line.strip()):
+            figures[cell] = float(match[1])
+    return figures
+
+
+def test_bench_instantiates_every_array_of_the_grid():
+    deck = (spice.BENCHES / "resistor.sp").read_text()
+    assert sorted(re.findall(r"(?m)^x\w+ .* (resistor_array_\w+)$", deck)) == sorted(NAMES)
+
+
+# Hand figures, |R_A/R_B - 1| in letter order and the worst pair of three:
+# A larger: 1020/1000 gives 2 %, 1100/1000 gives 10 %, and 1060, 1000, 1020 give 6 % (A/B).
+# B larger: 1000/1020 gives 1.961 %, 1000/1100 gives 9.091 %, and 1000, 1060, 1020 give
+# 5.660 % (A/B), where the larger resistor over the smaller would read 6 %.
+CASES = {
+    "a_larger": ({"resistor_array_small": {"ra": 1020, "rb": 1000},
+                  "resistor_array_typical": {"ra": 1100, "rb": 1000},
+                  "resistor_array_large": {"ra": 1060, "rb": 1000, "rc": 1020}},
+                 {"resistor_array_small": 2.0, "resistor_array_typical": 10.0, "resistor_array_large": 6.0}),
+    "b_larger": ({"resistor_array_small": {"ra": 1000, "rb": 1020},
+                  "resistor_array_typical": {"ra": 1000, "rb": 1100},
+                  "resistor_array_large": {"ra": 1000, "rb": 1060, "rc": 1020}},
+                 {"resistor_array_small": 1.961, "resistor_array_typical": 9.091, "resistor_array_large": 5.660}),
+}
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("case", sorted(CASES))
+def test_bench_reads_standin_ratio(tmp_path, case):
+    values, expected = CASES[case]
+    code, log = spice.run(tmp_path, spice.deck("resistor", [standin(values)]))
+    assert spice.clean(code, log), log[-3000:]
+    errors = ratio_errors(log)
+    assert sorted(errors) == sorted(NAMES)
+    for cell, figure in expected.items():
+        assert errors[cell] == pytest.approx(figure, rel=0.01), cell

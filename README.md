@@ -6,23 +6,33 @@ Drawn so far on sky130A:
 
 | primitive | pattern |
 |---|---|
-| `pair(kit, name, kind, style="abba", w, l, fingers, dummies)` | ABBA in one row, drawn as two diffusion islands (AB and BA) that share the source inside each island |
+| `pair(kit, name, kind, style, w, l, fingers, dummies)` | `abba`: ABBA in one row, drawn as two diffusion islands (AB and BA) that share the source inside each island. `crossquad`: ABBA over BAAB, the lower row the upper one mirrored with A and B exchanged |
 | `mirror(kit, name, kind, ratio, w, l, fingers, dummies)` | 1:ratio, two reference units in the middle of 2*ratio output units, the reference and each output half on an island of its own |
+| `resistor_array(kit, name, w, l, segments, resistors, dummies)` | res_high_po segments at one of the kit's fixed widths in mirrored repeats (ABBA, ABCCBA), dummy segments at both ends, the segments of each resistor in parallel on met2 buses |
+| `capacitor_array(kit, name, unit, rows, columns, groups)` | cap_mim_m3_1 units in common centroid inside a ring of dummy units, both plates brought down to met2 |
+| `substrate_ring(kit, name, width, height, ring)`, `nwell_ring(...)` | a closed p+ tap ring tied to vss, or n+ tap ring in n-well tied to vdd, around an inner box of any size on grid |
 
-Every island ends in dummy gates tied off to the rail. Islands are arranged so that the two halves of a pair, or the reference and output units of a mirror, see the same mix of end and inner source regions, because with diffusion contacts of 185 Ohm (n+) and 585 Ohm (p+) each the source resistance otherwise gives tens to hundreds of uV of offset. The current-carrying bus (the pair's source, the mirror's rail) is drawn wider than the others. NMOS cells sit in a p+ substrate ring tied to vss and PMOS cells in an n+ n-well ring tied to vdd. Lengths are integers in nm, and a size below a rule minimum or off the 5 nm grid raises ValueError naming the rule.
+Every island ends in dummy gates tied off to the rail. Islands are arranged so that the two halves of a pair, or the reference and output units of a mirror, see the same mix of end and inner source regions, because with diffusion contacts of 185 Ohm (n+) and 585 Ohm (p+) each the source resistance otherwise gives tens to hundreds of uV of offset. The current-carrying bus (the pair's source, the mirror's rail) is drawn wider than the others. NMOS cells, resistors and capacitors sit in a p+ substrate ring tied to vss and PMOS cells in an n+ n-well ring tied to vdd. Lengths are integers in nm, and a size below a rule minimum or off the 5 nm grid raises ValueError naming the rule. motlay/grid.py lists the sign-off grid, three or more points of each primitive.
+
+Two layout checks of our own read the GDS through klayout.db's LayoutToNetlist:
+
+    motlay check centroid build/sky130/gds/CELL.gds --kit sky130
+    motlay check ring build/sky130/gds/CELL.gds --kit sky130
+
+The centroid check gathers the devices that are not dummies by the nets on their terminals and requires the area-weighted centroids of every two groups of one device kind (gate, resistor body or MiM plate) to lie within one 5 nm grid step. The ring check requires every device to lie in the hole of a closed tap ring of its kind whose net is its supply (vss for the substrate ring, vdd for the n-well ring), and every closed ring to be on that supply. Both exit 1 on a miss, a missing or unreadable GDS.
 
 The first block is the sky130 integrator, so far as schematics: cells/sky130/motlay_opamp.spice and cells/sky130/motlay_integrator.spice, hand-written with the kit's devices. Its benches in benches/ (loop, integrator, jitter and hd3) are plain ngspice decks that print "name = value", and the design note doc/integrator_sky130.md gives the sizing, the operating points, the noise budget and every row's worst figure.
 
 ## Set-up
 
-    make         # creates .venv when missing, builds every GDS and netlist into build/
+    make         # creates .venv when missing, builds every GDS and netlist into build/ and runs both layout checks on them
     make test    # runs pytest in the same environment
 
 The kits are read from `$PDK_ROOT` (sky130A, and ihp-sg13g2 once that kit table exists). The flow uses ngspice 45, Magic 8.3, netgen and KLayout, which must be on PATH.
 
 ## Sign-off
 
-Sign-off is the `signoff` command, a tool this project needs but does not contain. `signoff run signoff/primitives_sky130.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, and our benches on the extracted netlists at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending with its reason.
+Sign-off is the `signoff` command, a tool this project needs but does not contain. `signoff run signoff/primitives_sky130.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, and our benches on the extracted netlists at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending with its reason. Its fault ring_gap plants tests/faults/ring_gap.patch, which leaves one side out of every ring, and the ring check must then fail.
 
 `signoff run signoff/integrator_sky130.toml` holds the integrator schematics to the specification at the three corners and over 30 mismatch samples until their layouts exist.
 
