@@ -30,6 +30,13 @@ Ipp 0 fp dc 0 ac 0
 Ipn 0 fn dc 0 ac 0
 
 .nodeset v(sump)={vcm} v(sumn)={vcm} v(op)={vcm} v(on)={vcm}
+* A start near the typical operating point of the op-amp's inner nets. The extracted op-amp
+* has some 30,000 wire resistors, and from a cold start each operating point takes gmin and
+* source stepping, which made one run of this deck ten times slower.
+.nodeset v(xdut.a)={vdd-1.025} v(xdut.b)={vdd-1.025} v(xdut.za)={vdd-1.025} v(xdut.zb)={vdd-1.025}
+.nodeset v(xdut.pb)={vdd-1.3} v(xdut.cmc)={vdd-1.26} v(xdut.cmr)={vdd-1.26}
+.nodeset v(xdut.tail)=0.358 v(xdut.ctail)=0.187 v(xdut.cms)={vcm} v(xdut.kick)=0.04
+.nodeset v(xdut.b7)=0.797 v(xdut.g7p)=0.797 v(xdut.g7n)=0.797
 
 .control
 set num_threads=1
@@ -43,14 +50,14 @@ print offset_mv
 * at f for a unit voltage step, and v2 the voltage at f for a unit current.
 alter @vpp[acmag] = 1
 alter @vpn[acmag] = -1
-ac dec 40 1 1g
+ac dec 20 1 1g
 let v1 = (v(fp) - v(fn))/2
 let i1 = (i(vpn) - i(vpp))/2
 alter @vpp[acmag] = 0
 alter @vpn[acmag] = 0
 alter @ipp[acmag] = 1
 alter @ipn[acmag] = -1
-ac dec 40 1 1g
+ac dec 20 1 1g
 let v2 = (v(fp) - v(fn))/2
 let dm = (ac1.v1 - ac1.v1*ac1.v1 - v2*ac1.i1)/(ac1.v1*ac1.v1 + v2*ac1.i1)
 
@@ -60,7 +67,7 @@ let dm = (ac1.v1 - ac1.v1*ac1.v1 - v2*ac1.i1)/(ac1.v1*ac1.v1 + v2*ac1.i1)
 alter @ipp[acmag] = 0
 alter @ipn[acmag] = 0
 alter @vcm[acmag] = 1
-ac dec 40 1 1g
+ac dec 20 1 1g
 let ratio = v(xdut.cms)
 let cm = ratio/(1 - ratio)
 let dm = ac2.dm

@@ -65,10 +65,11 @@ Findings
      - g_m1/(2 pi C_c) is sized for 19 MHz at tt, which keeps the crossing
        near 11 MHz at slow_hot. g_m6 is at least 10/R_in, and p2/GBW stays at
        2.2 or more at fast_cold.
-     - The ugbw_mhz and phase_margin_deg rows of benches/loop.sp on the
-       schematic (10.8 MHz at slow_hot, 61.2 degrees at fast_cold, signoff
-       run of 2026-12-23). To come with the op-amp layout: the halved_tail
-       fault, which must fail where the intact design passes.
+     - The ugbw_mhz and phase_margin_deg rows of benches/loop.sp, judged on
+       the extracted op-amp layout (10.6 MHz at slow_hot, 59.6 degrees at
+       fast_cold) and on the schematic by the CI schematic check, and the
+       halved_tail fault of signoff/integrator_sky130.toml, caught by
+       spec:ugbw_mhz at 5.0 MHz at slow_hot (signoff run of 2026-12-23).
    * - R4. The noise bench has no valid DAC state
      - With the DAC conducting through a 100 MOhm DC feedback path the output
        would need 3.3 kV, so .noise linearises a railed circuit. With the DAC
@@ -130,9 +131,12 @@ Findings
        BENCH --schematic`` for every bench. It judges every row on the
        schematic at the three corners and exits 1 on a miss, and a miss fails
        CI unless signoff/pending lists motlay:check:schematic-KIT.
-     - Today signoff/pending lists motlay:check:schematic-sky130 and
-       motlay:check:schematic-sg13g2 as not built, and .ci/run has no such
-       step. To come: the CI step, with the first integrator layout.
+     - The schematic-check-sky130 step of .ci/run, which calls ``signoff
+       sim signoff/integrator_sky130.toml BENCH --schematic`` for the loop,
+       integrator, jitter and hd3 benches now that the op-amp has a layout,
+       and fails CI on a miss unless signoff/pending lists
+       motlay:check:schematic-sky130. The sg13g2 step comes with the sg13g2
+       layouts.
    * - R9. An ABAB resistor array fails the centroid check
      - With four segments each, A sits at positions 1, 3, 5, 7 and B at 2, 4,
        6, 8. The centroids are one segment pitch apart (at least 0.56 um on

@@ -7,20 +7,33 @@ from motlay.grid import GRID, build_cell
 
 
 def build(args) -> int:
+    from motlay.blocks import BLOCKS
+
     kit = kits.load(args.kit)
     entries = GRID.get(kit.name, [])
+    blocks = BLOCKS.get(kit.name, {})
     if args.cells:
-        known = [entry["cell"] for entry in entries]
+        known = [entry["cell"] for entry in entries] + list(blocks)
         unknown = [cell for cell in args.cells if cell not in known]
         if unknown:
             raise ValueError(
                 f"kit {kit.name} has no cell {', '.join(unknown)}; "
                 f"the cells are {', '.join(known) or 'none'}")
         entries = [entry for entry in entries if entry["cell"] in args.cells]
+        blocks = {name: maker for name, maker in blocks.items() if name in args.cells}
     for entry in entries:
         primitive = build_cell(kit, entry)
         gds, spice = primitive.write(Path(args.out))
         print(f"{primitive.name}: {gds} {spice}")
+    for name, maker in blocks.items():
+        block = maker(kit)
+        gds = block.write(Path(args.out))
+        print(f"{name}: {gds}")
+        if block.report is not None:
+            report = block.report
+            print(f"{name}: router {report.nets} nets, {report.vias} vias, "
+                  f"{report.wire_length_nm / 1000:.1f} um of wire, {report.ripups} rip-ups, "
+                  f"{report.expanded} nodes expanded, {report.seconds:.1f} s")
     return 0
 
 
@@ -42,6 +55,16 @@ def check(args) -> int:
     return 1 if failed else 0
 
 
+def dummies(args) -> int:
+    from motlay.blocks import DUMMIES
+
+    kit = kits.load(args.kit)
+    if args.block not in DUMMIES.get(kit.name, {}):
+        raise ValueError(f"kit {kit.name} has no block {args.block}")
+    print("\n".join(DUMMIES[kit.name][args.block](kit)))
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="motlay")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -56,6 +79,10 @@ def main(argv=None) -> int:
     check_parser.add_argument("--kit", required=True)
     check_parser.add_argument("--cell", help="the cell to check, when a layout has several top cells")
     check_parser.set_defaults(run=check)
+    dummies_parser = commands.add_parser("dummies", help="print the SPICE of a block's dummy devices")
+    dummies_parser.add_argument("block")
+    dummies_parser.add_argument("--kit", required=True)
+    dummies_parser.set_defaults(run=dummies)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

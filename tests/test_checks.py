@@ -86,16 +86,23 @@ def test_centroid_groups_in_both_orders(sky130, order):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_pair_is_reported_first_in_both_orders(order):
-    found = [Group("nfet", frozenset({"a"}), 1, (0, 0)), Group("nfet", frozenset({"b"}), 1, (3, 0)),
-             Group("nfet", frozenset({"c"}), 1, (0, 20))]
+    box = kdb.Box(-100, -100, 100, 100)
+    found = [Group("nfet", frozenset({"a"}), 1, (0, 0), (), box), Group("nfet", frozenset({"b"}), 1, (3, 0), (), box),
+             Group("nfet", frozenset({"c"}), 1, (0, 20), (), box)]
     worst = offsets(found[::order])[0]
     assert worst.distance_nm == pytest.approx((3 ** 2 + 20 ** 2) ** 0.5)
     assert {next(iter(worst.first.nets)), next(iter(worst.second.nets))} == {"b", "c"}
 
 
-def test_groups_of_other_kinds_are_not_compared():
-    found = [Group("nfet", frozenset({"a"}), 1, (0, 0)), Group("pfet", frozenset({"b"}), 1, (100, 0))]
-    assert offsets(found) == []
+def test_groups_of_other_kinds_sizes_or_places_are_not_compared():
+    box = kdb.Box(-100, -100, 100, 100)
+    other_kind = [Group("nfet", frozenset({"a"}), 1, (0, 0), (), box), Group("pfet", frozenset({"b"}), 1, (100, 0), (), box)]
+    other_size = [Group("nfet", frozenset({"a"}), 1, (0, 0), ((420, 150),), box),
+                  Group("nfet", frozenset({"b"}), 1, (100, 0), ((420, 500),), box)]
+    apart = [Group("nfet", frozenset({"a"}), 1, (0, 0), (), box),
+             Group("nfet", frozenset({"b"}), 1, (100, 0), (), box.moved(1000, 0))]
+    for found in (other_kind, other_size, apart):
+        assert offsets(found) == []
 
 
 def test_one_group_alone_fails(sky130):

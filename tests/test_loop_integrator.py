@@ -19,10 +19,13 @@ LOOP_PARAMS = dict(re.findall(r"(\w+)=(\S+)", re.search(r"(?m)^\.param (.*)$", (
 R_IN = spice.value(LOOP_PARAMS["rin"])
 C_O = spice.value(LOOP_PARAMS["co"])
 
+# The sweeps start at 1 Hz, so 1 MHz is six decades in.
+PER_DECADE = int(re.search(r"(?m)^ac dec (\d+) 1 ", (spice.BENCHES / "loop.sp").read_text())[1])
+MEGAHERTZ = 6 * PER_DECADE
 PROBE = [
-    "let probe_f = real(frequency[240])",
-    "let probe_mag = mag(dm[240])",
-    "let probe_deg = 180/pi*cph(dm)[240]",
+    f"let probe_f = real(frequency[{MEGAHERTZ}])",
+    f"let probe_mag = mag(dm[{MEGAHERTZ}])",
+    f"let probe_deg = 180/pi*cph(dm)[{MEGAHERTZ}]",
     "print probe_f probe_mag probe_deg",
 ]
 OPERATING = ["gm1", "gload", "gmsource", "gbsource", "gmsink", "gbsink", "rsource", "rsink", "rinp", "rinn", "fourkt", "sdiff"]

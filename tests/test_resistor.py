@@ -37,8 +37,8 @@ def built(sky130, tmp_path_factory):
 
 # DRAWN DEVICES
 
-def drawn_resistors(kit, gds: Path) -> list[tuple[frozenset[str], int, int, tuple[float, float], int]]:
-    """Bodies found as poly over polyres, each with its nets, w, l, centre and area in nm."""
+def resistor_netlist(kit, gds: Path) -> tuple[kdb.Layout, kdb.Cell, kdb.LayoutToNetlist, kdb.Region]:
+    """The extracted netlist of a resistor array, with bodies as poly over polyres in squares."""
     layout = read_gds(gds)
     top = list(layout.top_cells())[0]
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
@@ -63,7 +63,12 @@ def drawn_resistors(kit, gds: Path) -> list[tuple[frozenset[str], int, int, tupl
                          (met1, via1), (via1, met2), (met1, texts("met1_label")), (met2, texts("met2_label"))):
         l2n.connect(lower, upper)
     l2n.extract_netlist()
+    return layout, top, l2n, body
 
+
+def drawn_resistors(kit, gds: Path) -> list[tuple[frozenset[str], int, int, tuple[float, float], int]]:
+    """Bodies found as poly over polyres, each with its nets, w, l, centre and area in nm."""
+    layout, top, l2n, body = resistor_netlist(kit, gds)
     bodies = body.merged()
     found = []
     for device in l2n.netlist().circuit_by_name(top.name).each_device():
@@ -195,6 +200,125 @@ def test_builds_are_byte_identical(sky130, tmp_path):
     entry = ARRAYS[-1]
     first, _ = build_cell(sky130, entry).write(tmp_path / "one")
     second, _ = build_cell(sky130, entry).write(tmp_path / "two")
+    assert first.read_bytes() == second.read_bytes()
+
+
+# SERIES ARRAYS
+
+SERIES = {
+    "resistor_pair_bias": {"w": 350, "l": 50000, "segments": 8, "connection": "series"},
+    "resistor_pair_sense": {"w": 350, "l": 50000, "segments": 2, "connection": "series"},
+    "resistor_series_three": {"w": 1410, "l": 10000, "segments": 4, "resistors": 3, "dummies": 2,
+                              "connection": "series"},
+}
+
+
+@pytest.fixture(scope="module")
+def series(sky130, tmp_path_factory):
+    out = tmp_path_factory.mktemp("series")
+    result = {}
+    for cell, params in SERIES.items():
+        primitive = resistor_array(sky130, cell, **params)
+        gds, _ = primitive.write(out)
+        result[cell] = (primitive, gds)
+    return result
+
+
+def chains(found, ports: list[str]) -> dict[frozenset[str], list]:
+    """Bodies gathered into chains through the nets that are neither a port nor the rail, keyed by their port nets."""
+    owner = list(range(len(found)))
+
+    def root(k):
+        while owner[k] != k:
+            owner[k] = owner[owner[k]]
+            k = owner[k]
+        return k
+
+    inner: dict[str, int] = {}
+    for k, (nets, *_) in enumerate(found):
+        for net in nets - set(ports):
+            if net in inner:
+                owner[root(k)] = root(inner[net])
+            else:
+                inner[net] = k
+    members: dict[int, list] = {}
+    for k, body in enumerate(found):
+        if len(body[0]) > 1:
+            members.setdefault(root(k), []).append(body)
+    return {frozenset(net for body in bodies for net in body[0] if net in ports): bodies
+            for bodies in members.values()}
+
+
+@pytest.mark.parametrize("cell", SERIES)
+def test_series_drawn_sizes_equal_netlist(sky130, series, cell):
+    primitive, gds = series[cell]
+    found = drawn_resistors(sky130, gds)
+    assert Counter((w, l) for _, w, l, _, _ in found) == Counter((d.w, d.l) for d in primitive.devices)
+    assert sum(nets == {"vss"} for nets, *_ in found) == sum(d.group == DUMMY for d in primitive.devices)
+
+
+@pytest.mark.parametrize("cell", SERIES)
+def test_series_chains_join_their_own_ports(sky130, series, cell):
+    primitive, gds = series[cell]
+    params = SERIES[cell]
+    found = chains(drawn_resistors(sky130, gds), primitive.ports)
+    letters = "abcdefghijklmnopqrstuvwxyz"[:params.get("resistors", 2)]
+    assert sorted(found, key=sorted) == sorted((frozenset((f"{x}p", f"{x}n")) for x in letters), key=sorted)
+    for bodies in found.values():
+        assert len(bodies) == params["segments"]
+        assert all(len(nets) == 2 for nets, *_ in bodies)
+
+
+@pytest.mark.parametrize("cell", SERIES)
+def test_series_chain_centroids_coincide(sky130, series, cell):
+    primitive, gds = series[cell]
+    points = []
+    for bodies in chains(drawn_resistors(sky130, gds), primitive.ports).values():
+        area = sum(body[4] for body in bodies)
+        points.append((sum(body[3][0] * body[4] for body in bodies) / area,
+                       sum(body[3][1] * body[4] for body in bodies) / area))
+    assert all(math.dist(point, points[0]) <= 1e-6 for point in points), points
+
+
+# A body of 50000 x 350 nm is 142.857 squares, so eight in series are 1142.857 squares
+# and two are 285.714 squares.
+@pytest.mark.parametrize("cell, squares", [("resistor_pair_bias", 1142.857), ("resistor_pair_sense", 285.714)])
+def test_series_end_to_end_resistance_is_segments_times_body(sky130, series, cell, squares):
+    _, gds = series[cell]
+    # The layout stays bound here because the netlist's cell refers to it.
+    layout, top, l2n, _ = resistor_netlist(sky130, gds)
+    netlist = l2n.netlist()
+    netlist.combine_devices()
+    ends = {}
+    for device in netlist.circuit_by_name(top.name).each_device():
+        nets = frozenset(device.net_for_terminal(terminal.id()).expanded_name()
+                         for terminal in device.device_class().terminal_definitions())
+        ends[nets] = device.parameter("R")
+    for letter in "ab":
+        assert ends[frozenset((f"{letter}p", f"{letter}n"))] == pytest.approx(squares, rel=1e-5)
+
+
+def test_series_netlist_chains_each_resistor(sky130, series):
+    primitive, _ = series["resistor_pair_sense"]
+    chained = [(d.name, d.plus, d.minus) for d in primitive.devices if d.group != DUMMY]
+    assert chained == [("RA1", "ap", "a1"), ("RB1", "bp", "b1"), ("RB2", "b1", "bn"), ("RA2", "a1", "an")]
+
+
+def test_parallel_is_the_default_connection(sky130):
+    default = resistor_array(sky130, "default", w=350, l=510)
+    parallel = resistor_array(sky130, "default", w=350, l=510, connection="parallel")
+    assert default.spice() == parallel.spice()
+
+
+def test_bad_connection_raises(sky130):
+    with pytest.raises(ValueError, match="connection"):
+        resistor_array(sky130, "bad", connection="ladder")
+
+
+def test_series_builds_are_byte_identical(sky130, tmp_path):
+    params = SERIES["resistor_pair_bias"]
+    first, _ = resistor_array(sky130, "resistor_pair_bias", **params).write(tmp_path / "one")
+    second, _ = resistor_array(sky130, "resistor_pair_bias", **params).write(tmp_path / "two")
     assert first.read_bytes() == second.read_bytes()
 
 

@@ -54,6 +54,22 @@ def _present(kit: Kit, name: str) -> bool:
 def extract(kit: Kit, layout: kdb.Layout, cell_name: str | None = None) -> Extraction:
     """Devices with their nets and the closed tap rings, from the drawn layers and labels."""
     top = top_cell(layout, cell_name)
+    l2n, circuit, derived, metals = _netlist(kit, layout, top)
+    return Extraction(top.name, _devices(kit, layout, circuit, derived, metals), _rings(l2n, derived))
+
+
+def net_shapes(kit: Kit, layout: kdb.Layout, cell_name: str | None = None) -> dict[str, dict[str, kdb.Region]]:
+    """The metal of every net, by net name and metal layer."""
+    top = top_cell(layout, cell_name)
+    l2n, circuit, _, metals = _netlist(kit, layout, top)
+    shapes = {}
+    for net in circuit.each_net():
+        shapes[net.expanded_name()] = {name: l2n.shapes_of_net(net, region, True)
+                                       for name, region in metals.items()}
+    return shapes
+
+
+def _netlist(kit: Kit, layout: kdb.Layout, top: kdb.Cell):
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
 
     def polygons(name):
@@ -87,6 +103,7 @@ def extract(kit: Kit, layout: kdb.Layout, cell_name: str | None = None) -> Extra
                "via3_top": via3_top, "via3_plain": via3_plain}
     for name, region in derived.items():
         l2n.register(region, name)
+    derived["capm"] = capm
 
     # DEVICES
     models = {kind: kit.devices[kind]["model"] for kind in kit.devices}
@@ -119,8 +136,11 @@ def extract(kit: Kit, layout: kdb.Layout, cell_name: str | None = None) -> Extra
     circuit = l2n.netlist().circuit_by_name(top.name)
     if circuit is None:
         raise ValueError(f"no circuit for cell {top.name}")
+    return l2n, circuit, derived, metals
 
-    # DEVICE PLACES
+
+def _devices(kit: Kit, layout: kdb.Layout, circuit, derived: dict, metals: dict) -> list[Found]:
+    ngate, pgate, body, capm = derived["ngate"], derived["pgate"], derived["body"], derived["capm"]
     shapes = {"nfet": ngate.merged(), "pfet": pgate.merged(), "res_high_po": body.merged(),
               "cap_mim_m3_1": (capm & metals["met3"]).merged() if "met3" in metals else kdb.Region()}
     found = []
@@ -138,8 +158,10 @@ def extract(kit: Kit, layout: kdb.Layout, cell_name: str | None = None) -> Extra
             net = device.net_for_terminal(definition.id())
             terminals[definition.name] = net.expanded_name() if net is not None else "?"
         found.append(Found(kind, terminals, pieces.area(), _centroid(pieces), pieces.bbox()))
+    return found
 
-    # RINGS
+
+def _rings(l2n, derived: dict) -> list[Ring]:
     rings = []
     for ring_kind, tap_name in RING_TAPS.items():
         region = derived[tap_name]
@@ -151,7 +173,7 @@ def extract(kit: Kit, layout: kdb.Layout, cell_name: str | None = None) -> Extra
             inside = polygon.decompose_convex()[0].bbox().center()
             net = l2n.probe_net(region, inside)
             rings.append(Ring(ring_kind, net.expanded_name() if net is not None else "?", holes))
-    return Extraction(top.name, found, rings)
+    return rings
 
 
 def _centroid(region: kdb.Region) -> tuple[float, float]:

@@ -2,13 +2,14 @@ import klayout.db as kdb
 
 from motlay.draw.bus import BUS_GAP, BUS_WIDTH, WIDE_BUS
 from motlay.draw.canvas import Canvas, cut_positions
-from motlay.draw.resistor import DUMMY, check_size, draw_resistor_row
+from motlay.draw.resistor import DUMMY, ResistorRow, check_size, draw_resistor_row
 from motlay.kit import Kit
 from motlay.primitives.base import RING_MARGIN, Primitive, Resistor, new_canvas, ring_around
 
 BUS_MARGIN = 100
 BUS_SQUARES = 20       # longest bus, in squares of its own width
 MAX_BUS = 2800         # stays below the 3 um met2 that m2.3ab spaces further apart
+CONNECTIONS = ("parallel", "series")
 
 
 def abba_sequence(resistors: int, segments: int, dummies: int) -> list[str]:
@@ -29,8 +30,8 @@ def via_array(canvas: Canvas, x0: int, x1: int, y0: int, y1: int):
             canvas.box("via1", x, y, x + size, y + size)
 
 
-def resistor_row_primitive(kit: Kit, name: str, w: int, l: int, sequence: list[str]) -> Primitive:
-    """One row of res_high_po segments in the order given, each group joined in parallel, inside a substrate ring."""
+def start_row(kit: Kit, name: str, w: int, l: int, sequence: list[str]):
+    """The drawn segments of a row and the letters of its resistors."""
     rail = kit.device("res_high_po")["body"]
     model = kit.device("res_high_po")["model"]
     canvas = new_canvas(kit, name)
@@ -39,6 +40,12 @@ def resistor_row_primitive(kit: Kit, name: str, w: int, l: int, sequence: list[s
     letters = sorted({segment.group for segment in matched})
     if not letters:
         raise ValueError("a resistor row needs at least one segment that is not a dummy")
+    return rail, model, canvas, row, matched, letters
+
+
+def resistor_row_primitive(kit: Kit, name: str, w: int, l: int, sequence: list[str]) -> Primitive:
+    """One row of res_high_po segments in the order given, each group joined in parallel, inside a substrate ring."""
+    rail, model, canvas, row, matched, letters = start_row(kit, name, w, l, sequence)
     nets = {letter: (f"{letter.lower()}p", f"{letter.lower()}n") for letter in letters}
 
     # BUSES
@@ -72,6 +79,19 @@ def resistor_row_primitive(kit: Kit, name: str, w: int, l: int, sequence: list[s
         canvas.box("met1", bottom.left, y0, bottom.right, bottom.top)
         via_array(canvas, bottom.left, bottom.right, y0, y1)
 
+    pins = {port: kdb.Box(x0, y0, x0 + BUS_WIDTH, y1) for port, (y0, y1) in buses.items()}
+    primitive = finish(canvas, row, name, [net for letter in letters for net in nets[letter]], pins)
+    for segment in row.segments:
+        plus, minus = (rail, rail) if segment.group == DUMMY else nets[segment.group]
+        primitive.devices.append(Resistor(segment.name, model, plus, minus, rail, w, l, segment.group))
+    return primitive
+
+
+def finish(canvas: Canvas, row: ResistorRow, name: str, nets: list[str], pins: dict[str, kdb.Box]) -> Primitive:
+    """Ring, dummy ties and port labels; pins gives the met2 pin of every net."""
+    kit = canvas.kit
+    rail = kit.device("res_high_po")["body"]
+
     # RING AND DUMMY TIES
     inner, outer = ring_around(canvas, "substrate", max(RING_MARGIN, kit.rule("polyres.diff_space")))
     for segment in row.segments:
@@ -81,27 +101,122 @@ def resistor_row_primitive(kit: Kit, name: str, w: int, l: int, sequence: list[s
             canvas.box("met1", bottom.left, outer.bottom, bottom.right, bottom.top)
 
     # PORT LABELS
-    ports = [net for letter in letters for net in nets[letter]] + [rail]
+    ports = nets + [rail]
     primitive = Primitive(name, kit, canvas.layout, canvas.cell, ports)
     for port in ports:
         if port == rail:
             pin = kdb.Box(outer.left, inner.bottom, inner.left, inner.top)
             canvas.label("met1", port, pin.center().x, pin.center().y, pin)
         else:
-            y0, y1 = buses[port]
-            pin = kdb.Box(x0, y0, x0 + BUS_WIDTH, y1)
+            pin = pins[port]
             canvas.label("met2", port, pin.center().x, pin.center().y, pin)
         primitive.pins[port] = [pin]
+    return primitive
 
+
+def free_tracks(spans: list[tuple[int, int]]) -> list[int]:
+    """A track for each x-span, counted from the row outwards, with no two spans of one track closer than BUS_GAP.
+
+    The shortest spans take the nearest tracks, so a link nested inside a longer one
+    lies between the row and the longer one.
+    """
+    taken: list[list[tuple[int, int]]] = []
+    result = [0] * len(spans)
+    for k in sorted(range(len(spans)), key=lambda k: (spans[k][1] - spans[k][0], spans[k][0])):
+        x0, x1 = spans[k]
+        track = 0
+        while track < len(taken) and any(x0 < b + BUS_GAP and a < x1 + BUS_GAP for a, b in taken[track]):
+            track += 1
+        if track == len(taken):
+            taken.append([])
+        taken[track].append((x0, x1))
+        result[k] = track
+    return result
+
+
+def strap_to_track(canvas: Canvas, head: kdb.Box, y0: int, y1: int):
+    if y0 > head.top:
+        canvas.box("met1", head.left, head.bottom, head.right, y1)
+    else:
+        canvas.box("met1", head.left, y0, head.right, head.top)
+    via_array(canvas, head.left, head.right, y0, y1)
+
+
+def series_row_primitive(kit: Kit, name: str, w: int, l: int, sequence: list[str]) -> Primitive:
+    """One row of res_high_po segments in the order given, each group chained in series, inside a substrate ring.
+
+    Every chain runs left to right with its links alternately over the top and the
+    bottom heads, so both of its ports fall on bottom heads and the chain of each
+    group is symmetric about the row centre. The p port leaves to the left and the n
+    port to the right, which gives the inner groups of the mirrored repeats as much
+    horizontal wire as the outer ones.
+    """
+    rail, model, canvas, row, matched, letters = start_row(kit, name, w, l, sequence)
+    position = {segment.name: k for k, segment in enumerate(row.segments)}
+    chains = {letter: [segment for segment in matched if segment.group == letter] for letter in letters}
+
+    # NEIGHBOUR LINKS ON MET1
+    links: dict[int, list[tuple[kdb.Box, kdb.Box]]] = {0: [], 1: []}
+    for chain in chains.values():
+        for k in range(1, len(chain)):
+            side = k % 2
+            first, second = chain[k - 1].heads[side], chain[k].heads[side]
+            if position[chain[k].name] - position[chain[k - 1].name] == 1:
+                canvas.box("met1", first.left, first.bottom, second.right, first.top)
+            else:
+                links[side].append((first, second))
+
+    # LINK TRACKS ON MET2
+    step = BUS_WIDTH + BUS_GAP
+    depth = 0
+    for side, pairs in links.items():
+        assigned = free_tracks([(first.left, second.right) for first, second in pairs])
+        for (first, second), track in zip(pairs, assigned):
+            if side:
+                y0 = row.top + BUS_GAP + track * step
+            else:
+                y0 = row.bottom - BUS_GAP - track * step - BUS_WIDTH
+            y1 = y0 + BUS_WIDTH
+            canvas.box("met2", first.left, y0, second.right, y1)
+            strap_to_track(canvas, first, y0, y1)
+            strap_to_track(canvas, second, y0, y1)
+        if not side:
+            depth = max(assigned, default=-1) + 1
+
+    # PORT TRACKS
+    x0 = min(segment.heads[0].left for segment in matched) - BUS_MARGIN
+    x1 = max(segment.heads[0].right for segment in matched) + BUS_MARGIN
+    pins = {}
+    for number, letter in enumerate(letters):
+        y1 = row.bottom - BUS_GAP - (depth + number) * step
+        y0 = y1 - BUS_WIDTH
+        first, last = chains[letter][0].heads[0], chains[letter][-1].heads[0]
+        canvas.box("met2", x0, y0, first.right, y1)
+        canvas.box("met2", last.left, y0, x1, y1)
+        strap_to_track(canvas, first, y0, y1)
+        strap_to_track(canvas, last, y0, y1)
+        pins[f"{letter.lower()}p"] = kdb.Box(x0, y0, x0 + BUS_WIDTH, y1)
+        pins[f"{letter.lower()}n"] = kdb.Box(x1 - BUS_WIDTH, y0, x1, y1)
+
+    primitive = finish(canvas, row, name, list(pins), pins)
+    nodes = {letter: [f"{letter.lower()}p"] + [f"{letter.lower()}{k}" for k in range(1, len(chain))]
+             + [f"{letter.lower()}n"] for letter, chain in chains.items()}
+    place = {segment.name: k for chain in chains.values() for k, segment in enumerate(chain)}
     for segment in row.segments:
-        plus, minus = (rail, rail) if segment.group == DUMMY else nets[segment.group]
+        if segment.group == DUMMY:
+            plus = minus = rail
+        else:
+            k = place[segment.name]
+            plus, minus = nodes[segment.group][k], nodes[segment.group][k + 1]
         primitive.devices.append(Resistor(segment.name, model, plus, minus, rail, w, l, segment.group))
     return primitive
 
 
 def resistor_array(kit: Kit, name: str, w: int = 1410, l: int = 10000, segments: int = 2,
-                   resistors: int = 2, dummies: int = 1) -> Primitive:
+                   resistors: int = 2, dummies: int = 1, connection: str = "parallel") -> Primitive:
     """Matched res_high_po resistors in mirrored repeats (ABBA, ABCCBA, ...) with dummy ends."""
+    if connection not in CONNECTIONS:
+        raise ValueError(f"connection {connection!r} is not one of {', '.join(CONNECTIONS)}")
     for value, what in ((segments, "segments"), (resistors, "resistors"), (dummies, "dummies")):
         if not isinstance(value, int):
             raise ValueError(f"{what} = {value!r} must be a whole number")
@@ -112,4 +227,7 @@ def resistor_array(kit: Kit, name: str, w: int = 1410, l: int = 10000, segments:
     if dummies < 1:
         raise ValueError(f"dummies = {dummies}: each end of the row needs at least one dummy segment")
     check_size(kit, w, l)
-    return resistor_row_primitive(kit, name, w, l, abba_sequence(resistors, segments, dummies))
+    sequence = abba_sequence(resistors, segments, dummies)
+    if connection == "series":
+        return series_row_primitive(kit, name, w, l, sequence)
+    return resistor_row_primitive(kit, name, w, l, sequence)

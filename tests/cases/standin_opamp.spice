@@ -30,4 +30,19 @@ GCN vss outn vcm cms {gmc}
 
 * BIAS PIN
 RBIAS ibias vss 100k
+
+* NETS THAT THE BENCH NODESETS
+* The loop bench starts the transistor op-amp's inner nets near their operating point, and
+* ngspice refuses a nodeset on a net that does not exist, so each one is here, held to vss.
+RNZA za vss 1g
+RNZB zb vss 1g
+RNPB pb vss 1g
+RNCMC cmc vss 1g
+RNCMR cmr vss 1g
+RNTAIL tail vss 1g
+RNCTAIL ctail vss 1g
+RNKICK kick vss 1g
+RNB7 b7 vss 1g
+RNG7P g7p vss 1g
+RNG7N g7n vss 1g
 .ends motlay_opamp

@@ -21,7 +21,9 @@ Two layout checks of our own read the GDS through klayout.db's LayoutToNetlist:
 
 The centroid check gathers the devices that are not dummies by the nets on their terminals and requires the area-weighted centroids of every two groups of one device kind (gate, resistor body or MiM plate) to lie within one 5 nm grid step. The ring check requires every device to lie in the hole of a closed tap ring of its kind whose net is its supply (vss for the substrate ring, vdd for the n-well ring), and every closed ring to be on that supply. Both exit 1 on a miss, a missing or unreadable GDS.
 
-The first block is the sky130 integrator, so far as schematics: cells/sky130/motlay_opamp.spice and cells/sky130/motlay_integrator.spice, hand-written with the kit's devices. Its benches in benches/ (loop, integrator, jitter and hd3) are plain ngspice decks that print "name = value", and the design note doc/integrator_sky130.md gives the sizing, the operating points, the noise budget and every row's worst figure.
+The first block is the sky130 integrator: cells/sky130/motlay_opamp.spice and cells/sky130/motlay_integrator.spice, hand-written with the kit's devices. Its benches in benches/ (loop, integrator, jitter and hd3) are plain ngspice decks that print "name = value", and the design note doc/integrator_sky130.md gives the sizing, the operating points, the noise budget and every row's worst figure.
+
+The op-amp has a layout. motlay/blocks/opamp.py places its primitives, brings their ports up to met3 and wires them with the router, and `motlay build --kit sky130 motlay_opamp` writes build/sky130/gds/motlay_opamp.gds. The router (motlay/route.py) is a grid-based A* router on met3 and met4 with preferred directions, via and wrong-way costs, mirrored differential pairs, a per-net width table and rip-up and reroute bounded by a count. A net that does not route raises an error that names it. The integrator has no layout yet.
 
 ## Set-up
 
@@ -34,6 +36,6 @@ The kits are read from `$PDK_ROOT` (sky130A, and ihp-sg13g2 once that kit table 
 
 Sign-off is the `signoff` command, a tool this project needs but does not contain. `signoff run signoff/primitives_sky130.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, and our benches on the extracted netlists at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending with its reason. Its fault ring_gap plants tests/faults/ring_gap.patch, which leaves one side out of every ring, and the ring check must then fail.
 
-`signoff run signoff/integrator_sky130.toml` holds the integrator schematics to the specification at the three corners and over 30 mismatch samples until their layouts exist.
+`signoff run signoff/integrator_sky130.toml` signs off the op-amp layout (DRC, LVS, extraction with "rc") and judges the loop rows on the extracted op-amp at the three corners and over 30 mismatch samples, while the integrator's rows are held on the schematic until its layout exists. Its faults halved_tail and no_compensation_cap plant tests/faults/halved_tail.patch and tests/faults/no_compensation_cap.patch, which must fail the unity-gain bandwidth and the phase margin rows. Because signoff judges the extracted op-amp, .ci/run also runs `signoff sim signoff/integrator_sky130.toml BENCH --schematic` for every bench, which holds the schematic to the same rows and exits 1 on a miss.
 
 `bash .ci/run` installs what is missing, runs the tests, builds everything and runs every signoff configuration, then prints signoff/pending.

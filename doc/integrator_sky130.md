@@ -1,4 +1,4 @@
-# sky130 first integrator, schematic
+# sky130 first integrator
 
 The first integrator of the modulator is a fully differential active-RC
 integrator on sky130A. Two 12 kOhm input resistors and two 29.59 pF MiM
@@ -6,8 +6,10 @@ feedback capacitors set R_in*C_o = T_s = 355.1 ns, and a return-to-zero
 current DAC feeds I_fb = vfs/R_in back into the summing nodes. The op-amp
 (motlay_opamp) is a two-stage Miller amplifier with an NMOS input pair, a
 class-AB output stage and a resistive common-mode sense. Both cells are
-hand-written SPICE with the kit's devices only (cells/sky130). Nothing here has
-a layout yet, so every figure below is a schematic figure.
+hand-written SPICE with the kit's devices only (cells/sky130). The op-amp has
+a layout, drawn from our primitives and wired by our router (see "Op-amp
+layout"), and its loop rows are judged after extraction. The integrator has
+no layout yet, so its rows are schematic figures.
 
 ## Op-amp
 
@@ -18,8 +20,9 @@ feedback. The two halves carry the same current when the output common mode
 equals vcm, so the tail and the fixed halves must change together.
 
 Each second stage is a PMOS common-source device with an NMOS sink. The sink's
-gate sits at the b7 bias through a 0.35 x 400 um res_high_po resistor and
-takes the first-stage node through an 8 x 8 um MiM capacitor, so above about
+gate sits at the b7 bias through a 0.35 x 400 um res_high_po resistor (eight
+50 um segments in series) and takes the first-stage node through 64 um^2 of
+MiM capacitor (four 4 x 4 um units), so above about
 1.3 MHz the sink moves with the PMOS device and the stage pushes and pulls.
 A DAC pulse asks each output for (I_fb + full-scale input current)(1 + (C_L +
 C_c)/C_o), about 71 uA at tt and more at fast_cold, where I_fb is 49.6 uA.
@@ -31,20 +34,27 @@ sink devices are 1/1 um, so their quiescent current stays within a few
 percent over mismatch. With 0.5 um devices the supply of one sample reached
 307.8 uA.
 
-The Miller capacitors are 40 x 40 um MiM with a 2.85 x 13 um res_high_po
-nulling resistor. The resistor is above 1/g_m of the second stage, so its
-zero adds phase at the crossing, and small enough that the loop keeps about
-8 dB of gain margin (benches/review/gain_margin.sp). The 1.41 um wide resistor
-of the class-A schematic left 2 dB at fast_cold with the class-AB stage.
+The Miller capacitors are four 20 x 20 um MiM units on each side, with a
+res_high_po nulling resistor of two 2.85 x 36 um segments in parallel
+(2.85 x 18 um). The resistor is above 1/g_m of the second stage, so its zero
+adds phase at the crossing. The Step 2 schematic had one 40 x 40 um plate
+and 2.85 x 13 um, which kept about 8 dB of gain margin
+(benches/review/gain_margin.sp). The longer resistor was taken for the layout,
+whose wiring capacitance took the unity-gain bandwidth at slow_hot below
+10 MHz (see "Op-amp layout"). The 1.41 um wide resistor of the class-A
+schematic left 2 dB at fast_cold with the class-AB stage.
 
-The output mean is sensed by two res_high_po resistors (0.35 x 100 um, about
-100 kOhm) with an 8 x 8 um MiM capacitor across each. One NMOS pair compares
+The output mean is sensed by two res_high_po resistors (0.35 x 100 um as two
+50 um segments in series, about 100 kOhm) with 64 um^2 of MiM capacitor
+(four 4 x 4 um units) across each. One NMOS pair compares
 the sensed node (cms) with vcm, and its diode load drives the feedback half of
 the first-stage loads. The sense stays linear at any output swing, which the
 differential-difference pair of the first plan did not (second review, case 1).
 
-Every bias current is mirrored from ibias. The nfet unit is 8/4 um at 2.5 uA
-and the pfet unit 10/10 um at 2.5 uA.
+Every bias current is mirrored from ibias. The nfet unit is 4/4 um at
+1.25 uA and the pfet unit 5/10 um at 1.25 uA, half of the Step 2 units, so
+that every device of a bias bank has an even count and sits exactly at the
+bank's centre.
 
 With DC feedback through resistors, the input common mode follows the
 outputs, and a state with both outputs low starves the pair. A small start-up
@@ -55,23 +65,28 @@ operation its pull-down devices carry no current.
 | device | type | W/L (um) | fingers | current (tt) | function |
 |---|---|---|---|---|---|
 | XM1, XM2 | nfet | 10/1 | 100 | 14.7 uA | input pair |
-| XMT | nfet | 8/4 | 12 | 29.5 uA | tail |
-| XM3, XM4 | pfet | 10/10 | 3 | 7.4 uA | fixed half-loads |
-| XM3C, XM4C | pfet | 4/4 | 3 | 7.3 uA | feedback half-loads |
+| XMT | nfet | 4/4 | 24 | 29.5 uA | tail |
+| XM3, XM4 | pfet | 5/10 | 6 | 7.4 uA | fixed half-loads |
+| XM3C, XM4C | pfet | 2/4 | 6 | 7.3 uA | feedback half-loads |
 | XM6P, XM6N | pfet | 10/0.5 | 16 | 79.7 uA at rest | second stages |
 | XM7P, XM7N | nfet | 1/1 | 16 | 79.7 uA at rest | class-AB sinks |
-| XCAP, XCAN | cap_mim_m3_1 | 8/8 | 1 | | sink coupling |
-| XRBP, XRBN | res_high_po | 0.35/400 | 1 | | sink bias resistors |
-| XMP7, XMB7 | pfet, nfet | 10/10, 1/1 | 4, 2 | 9.9 uA | sink bias |
-| XRZP, XRZN | res_high_po | 2.85/13 | 1 | | nulling resistors |
-| XCCP, XCCN | cap_mim_m3_1 | 40/40 | 1 | | Miller capacitors |
-| XRSP, XRSN | res_high_po | 0.35/100 | 1 | | common-mode sense |
-| XCSP, XCSN | cap_mim_m3_1 | 8/8 | 1 | | sense feed-forward |
-| XMCT | nfet | 8/4 | 4 | 9.6 uA | CMFB tail |
+| XCAP, XCAN | cap_mim_m3_1 | 4/4 | 4 | | sink coupling |
+| XRBP1-8, XRBN1-8 | res_high_po | 0.35/50 | 8 in series | | sink bias resistors |
+| XMP7, XMB7 | pfet, nfet | 5/10, 1/1 | 8, 2 | 9.9 uA | sink bias |
+| XRZP, XRZN | res_high_po | 2.85/36 | 2 in parallel | | nulling resistors |
+| XCCP, XCCN | cap_mim_m3_1 | 20/20 | 4 | | Miller capacitors |
+| XRSP1-2, XRSN1-2 | res_high_po | 0.35/50 | 2 in series | | common-mode sense |
+| XCSP, XCSN | cap_mim_m3_1 | 4/4 | 4 | | sense feed-forward |
+| XMCT | nfet | 4/4 | 8 | 9.6 uA | CMFB tail |
 | XM8, XM9 | nfet | 2/1 | 2 | 4.9, 4.7 uA | CMFB pair |
-| XMCD, XMCR | pfet | 4/4 | 2 | 4.9, 4.7 uA | CMFB diodes |
-| XMB0, XMBP, XMPB | nfet, nfet, pfet | 8/4, 8/4, 10/10 | 2, 1, 1 | 5, 2.5, 2.5 uA | bias |
-| XMSU, XMSD, XMKA, XMKB | pfet, nfet | 1/4, 0.42/1, 1/0.5 | 1 | 1 uA, 0 | start-up |
+| XMCD, XMCR | pfet | 2/4 | 4 | 4.9, 4.7 uA | CMFB diodes |
+| XMB0, XMBP, XMPB | nfet, nfet, pfet | 4/4, 4/4, 5/10 | 4, 2, 2 | 5, 2.5, 2.5 uA | bias |
+| XMSU, XMSD | pfet, nfet | 1/4, 0.42/1 | 1 | 1 uA, 0 | start-up |
+| XMKA, XMKB | nfet | 0.5/0.5 | 2 | 0 | start-up pull-downs |
+
+The currents are those of the Step 2 schematic (benches/review/r1_operating_points.sp,
+2026-12-23), whose devices had the same total width and length in half as
+many units.
 
 ## Integrator and DAC
 
@@ -145,6 +160,135 @@ supply near the class-A figure, not at the 155 uA that the plan expects (P8).
 - The output stage is class AB, with capacitively coupled NMOS sinks.
 - vcm is a fixed 0.9 V port on sky130, as in the plan.
 
+## Op-amp layout
+
+motlay/blocks/opamp.py places sixteen primitives, brings every port of each
+up to the routing grid and wires them with motlay/route.py. The layout is
+flat, with only the op-amp's ports (and cms, which the loop bench probes)
+labelled, and sits in a substrate ring tied to vss. Every primitive keeps its
+own ring, so each NMOS device, resistor and capacitor lies in a substrate ring
+on vss and each PMOS device in an n-well ring on vdd.
+
+| part | primitive | devices |
+|---|---|---|
+| opamp_pair_in | pair, cross-quad, nfet 10/1, 25 fingers a unit | XM1, XM2 |
+| opamp_pair_out | pair, ABBA, pfet 10/0.5, 8 fingers a unit | XM6P, XM6N |
+| opamp_bank_nfet_bias | bank, nfet 4/4, two rows | XMB0, XMBP, XMT, XMCT |
+| opamp_bank_pfet_bias | bank, pfet 5/10, two rows | XMPB, XM3, XM4, XMP7 |
+| opamp_bank_pfet_cmfb | bank, pfet 2/4 | XMCD, XMCR, XM3C, XM4C |
+| opamp_bank_nfet_sink | bank, nfet 1/1 | XM7P, XM7N, XMB7 |
+| opamp_pair_cm | pair, ABBA, nfet 2/1 | XM8, XM9 |
+| opamp_pair_kick | pair, ABBA, nfet 0.5/0.5 | XMKA, XMKB |
+| opamp_start_up, opamp_start_down | one device in its ring | XMSU, XMSD |
+| opamp_res_bias | resistor array, 0.35 x 50 um, 8 in series | XRBP, XRBN |
+| opamp_res_sense | resistor array, 0.35 x 50 um, 2 in series | XRSP, XRSN |
+| opamp_res_zero | resistor array, 2.85 x 36 um, 2 in parallel | XRZP, XRZN |
+| opamp_cap_miller | capacitor array, 20 um units, 2 x 4 | XCCP, XCCN |
+| opamp_cap_couple, opamp_cap_sense | capacitor array, 4 um units, 2 x 4 | XCAP, XCAN, XCSP, XCSN |
+
+The schematic was revised to what is drawn. Device widths were halved and
+counts doubled where a bank needs even counts, the long resistors became
+series segments, the Miller plate became four units, and the dummy devices
+that close each diffusion island are listed. The dummy lines are written by
+`motlay dummies motlay_opamp --kit sky130`, and a test holds the schematic's
+lines equal to them. LVS compares the drawn layout with this schematic.
+
+### Floorplan
+
+![motlay_opamp floorplan](motlay_opamp_sky130.png)
+
+The picture is drawn from build/sky130/gds/motlay_opamp.gds by
+`python doc/floorplan.py GDS PNG`. The rows are, from the bottom, the Miller
+capacitors, the other passives, the output stage with the sink and CMFB load
+banks, the input pair, the nfet bias bank with the CMFB pair and the start-up
+devices, and the pfet bias bank. Each row is centred on x = 0.
+
+### Router
+
+The router uses met3 (vertical) and met4 (horizontal), not met1 and met2 as
+the plan has it. Every primitive draws its own devices, buses and ring on
+met1 and met2, so routing above them lets a wire cross any MOS or resistor
+part. Only the MiM arrays block the router, because their bottom plates are
+met3, their top-plate straps are met4, and met3 must keep 1.34 um from an
+unrelated top plate in Magic's rules. Each port is brought out by a met2 run
+that leaves its part sideways (up or down for the capacitor spines), a via2
+and a met3 stub onto a grid node, placed so that every new shape keeps its
+spacing from the metal of other nets. The grid pitch is 700 nm, with 300 nm
+wires and 380 nm via pads.
+
+The router's figures for this block, from `motlay build --kit sky130
+motlay_opamp` on 2026-12-23 (eight cores, one used):
+
+| figure | value |
+|---|---|
+| parts, escape stubs | 16, 82 |
+| routed nets (two or more pins) | 18 |
+| vias (via3 sites) | 95 |
+| wire length | 4893 um |
+| rip-ups | 0 of 40 allowed |
+| grid nodes expanded | 76106 |
+| routing time | 1.8 s |
+| block size | 317.5 x 310.8 um |
+
+Nets with one pin (inp, inn, vcm, ibias) are not routed, and their stub
+carries the port label. The supply nets take their width from the router's
+per-net table, which gives vdd and vss 300 nm today. A wider supply needs
+room around every supply pin node, and 1000 nm failed at the first vss stub
+that has another net's stub one node away.
+
+### Loop rows after extraction
+
+The extracted column is the whole `signoff run signoff/integrator_sky130.toml`
+of 2026-12-23 on the op-amp layout with parasitics "rc" (run C). The schematic
+column is `signoff sim signoff/integrator_sky130.toml loop --schematic` of the
+same day on the revised schematic, the CI schematic check (run D). The 30
+samples are at tt, and their column gives the worst sample.
+
+| row | limit | view | tt | slow_hot | fast_cold | 30 samples |
+|---|---|---|---|---|---|---|
+| dc_gain_db | >= 60 dB | schematic | 67.5 | 64.4 | 69.6 | 66.9 |
+| | | extracted | 67.4 | 64.4 | 69.5 | 67.1 |
+| ugbw_mhz | >= 10 MHz | schematic | 16.86 | 11.45 | 23.41 | 15.94 |
+| | | extracted | 15.44 | 10.63 | 21.08 | 15.12 |
+| phase_margin_deg | >= 55 deg | schematic | 74.9 | 79.2 | 66.0 | 73.1 |
+| | | extracted | 68.5 | 74.9 | 59.6 | 67.4 |
+
+The phase margin is the lower of the differential and common-mode margins.
+On the extracted op-amp the common-mode margin is 70.1, 74.9 and 65.6 degrees
+at the three corners and the differential one 68.5, 76.7 and 59.6 degrees.
+Wiring adds about 0.4 pF to each first-stage node (a, b), 0.33 pF to each
+output and 0.2 pF to each input, summed over the capacitors of the extracted
+netlist at slow_hot, so the extracted op-amp loses 7 % of its bandwidth at
+slow_hot and 6 degrees of margin at fast_cold against the schematic.
+
+The first layout, with the 2.85 x 13 um nulling resistors of Step 2, read
+9.79 MHz at slow_hot and 55.4 degrees at fast_cold after extraction. A
+schematic with the extracted wiring capacitance added at those nodes, swept
+over three Miller units (18, 19 and 20 um) and three nulling resistors (13,
+18 and 24 um long), gave 11.2 MHz and 61.0 degrees for 20 um units with the
+18 um resistor, and the layout took those values. The 24 um resistor gave
+13.7 MHz but less margin at fast_cold, and smaller Miller units lost margin
+at fast_cold by 5 to 15 degrees. These scratch runs are not kept.
+
+The loop bench starts each operating point from nodesets of the op-amp's
+inner nets near their typical values. Without them the extracted op-amp took
+gmin and source stepping at every analysis of half the runs, about 15
+minutes a run on eight busy cores against about one minute with them.
+
+### Faults
+
+Both op-amp faults of signoff/integrator_sky130.toml are caught in run C.
+
+| fault | patch | caught by |
+|---|---|---|
+| halved_tail | 12 tail units in place of 24, in the generator and the schematic | spec:ugbw_mhz, 4.97 MHz at slow_hot, two of three corners below 10 MHz |
+| no_compensation_cap | the Miller capacitor array left out of the layout | spec:phase_margin_deg, -44.2 degrees at fast_cold, all three corners |
+| ring_gap | the ring patch of the primitive grid, every ring of the op-amp open | motlay check ring on the op-amp |
+
+With the halved tail the extracted op-amp reads 7.33, 4.97 and 10.32 MHz at
+tt, slow_hot and fast_cold, so the fault fails the row at the two corners
+where the intact design passes with the least to spare.
+
 ## Operating points
 
 The operating points below come from benches/review/r1_operating_points.sp
@@ -210,38 +354,44 @@ operating-point formula at tt (15.7 %).
 
 ## Figures
 
-Every row of the specification on the schematic. Run A is one whole
-`signoff run signoff/integrator_sky130.toml` of 2026-12-23, with its 30
-samples at tt. Run B is `signoff sim signoff/integrator_sky130.toml
-integrator --corner C` of the same day for C = slow_hot and fast_cold, each
-with 30 samples at its own corner, which no row asks for.
+Every row of the specification, from run C, the whole `signoff run
+signoff/integrator_sky130.toml` of 2026-12-23 with the op-amp layout and its
+30 samples at tt. The loop rows are on the extracted op-amp, and every other
+row is on the schematic of the integrator with the revised op-amp schematic
+inside. Run A is the same command on the Step 2 schematic, before the layout.
+Run B is `signoff sim signoff/integrator_sky130.toml integrator --corner C` on
+the Step 2 schematic for C = slow_hot and fast_cold, each with 30 samples at
+its own corner, which no row asks for.
 
 | row | limit | tt | slow_hot | fast_cold | 30 samples at tt |
 |---|---|---|---|---|---|
-| noise_uvrms | <= 8 uVrms | 6.20 | 7.50 | 5.30 | 6.22 |
-| dc_gain_db | >= 60 dB | 67.1 | 64.1 | 69.2 | 66.6 |
-| ugbw_mhz | >= 10 MHz | 15.6 | 10.8 | 21.5 | 15.0 |
-| phase_margin_deg (lower of DM and CM) | >= 55 deg | 69.0 | 75.7 | 61.2 | 67.2 |
-| supply_ua | <= 300 uA | 274.4 | 265.3 | 286.7 | 287.9 |
-| psrr_db | >= 50 dB | 59.4 | 54.1 | 59.5 | 58.4 |
+| noise_uvrms | <= 8 uVrms | 6.20 | 7.50 | 5.29 | 6.22 |
+| dc_gain_db (extracted) | >= 60 dB | 67.4 | 64.4 | 69.5 | 67.1 |
+| ugbw_mhz (extracted) | >= 10 MHz | 15.44 | 10.63 | 21.08 | 15.12 |
+| phase_margin_deg (extracted, lower of DM and CM) | >= 55 deg | 68.5 | 74.9 | 59.6 | 67.4 |
+| supply_ua | <= 300 uA | 275 | 266 | 287 | 291 |
+| psrr_db | >= 50 dB | 59.4 | 54.5 | 59.4 | 58.2 |
 | rt_error_pct | <= 20 % | 15.7 | | | |
-| jitter_error_pct | <= 15 % | 1.21 | | | |
-| hd3_dbc (stretch) | <= -70 dBc | -112.1 | -113.2 | -110.5 | |
-| tau_error_pct (stretch) | <= 10 % | 2.3 | **37.6** | **24.4** | 2.8 |
-| cm_error_mv | <= 50 mV | 19.6 | 18.2 | 28.2 | 31.3 |
-| fs_error_pct | <= 5 % | 0.38 | 0.50 | 0.39 | 1.21 |
+| jitter_error_pct | <= 15 % | 1.11 | | | |
+| hd3_dbc (stretch) | <= -70 dBc | | | -110.9 (worst) | |
+| tau_error_pct (stretch) | <= 10 % | 2.4 | **37.6** | **24.3** | 2.7 |
+| cm_error_mv | <= 50 mV | 20.2 | 18.2 | 28.0 | 39.7 |
+| fs_error_pct | <= 5 % | 0.39 | 0.50 | 0.39 | 1.66 |
 
-All figures are from run A, where the 30-sample column of a row without a
-sample row of its own comes from the same samples. Every binding row is met
+The 30-sample column of a row without a sample row of its own comes from the
+same samples. Every binding row is met
 at the three corners and over the 30 samples. The untrimmed time constant
 (stretch) is off by the spread of res_high_po and the MiM capacitor, and needs
 a trim.
 
-The common-mode margin is 73.8, 78.1 and 69.9 degrees at the three corners,
+On the Step 2 schematic (run A) the common-mode margin was 73.8, 78.1 and 69.9 degrees at the three corners,
 with the common-mode loop crossing at 2.4, 1.7 and 3.1 MHz. The gain margin of
-the differential loop is 8.7, 9.4 and 7.8 dB, with the phase crossing 180
-degrees at 76, 67 and 84 MHz (benches/review/gain_margin.sp through
-benches/review/run, 2026-12-23). The output offsets from vcm over the 30
+the differential loop was 8.7, 9.4 and 7.8 dB on the Step 2 schematic, and is
+6.4, 6.9 and 5.8 dB on the revised schematic with the longer nulling resistor,
+with the phase crossing 180 degrees at 79, 69 and 89 MHz
+(benches/review/gain_margin.sp through benches/review/run, both 2026-12-23, at
+tt, slow_hot and fast_cold). No row holds the gain margin, and it was not
+measured on the extracted op-amp. The output offsets from vcm over the 30
 samples at tt are -7.8 to 15.9 mV, and the op-amp's own offset in the loop
 bench is -6.1 to 5.6 mV.
 
