@@ -383,3 +383,88 @@ writes them, and runall.sh runs them).
        nodeset at vcm.
      - benches/review/r1_operating_points.sp, which finds the start-up
        pull-downs off at every corner.
+
+Review of the router on met3 and met4
+-------------------------------------
+
+The plan routes sky130 on met1 and met2. The op-amp layout routes on met3 and
+met4 instead, above the primitives' own met1 and met2. A third fresh reviewer
+was given the plan, its first review, the locked limits and a description of
+the change, and worked from the kit's rule decks without running a tool. The
+reviewer found no locked row that the change breaks. Nothing below has been
+fixed yet unless the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P13. Wires over resistors couple without being extracted
+     - Magic's sky130 extraction takes no overlap capacitance from
+       res_high_po bodies, so a wire over R_in, the DAC or the CMFB resistors
+       adds no coupling to the netlist. Each fF from a 1.8 V switch line
+       onto a summing node is 2.4e-4 of the 7.4 pC DAC pulse charge.
+     - high
+     - Net classes with keep-outs in the router: switch and supply nets stay
+       off resistor bodies, summing-node and first-stage metal and the C_o
+       area.
+     - Not taken yet. The op-amp has no switch nets, and the integrator,
+       where they meet R_in and C_o, has no layout yet.
+   * - P14. The capm keep-out holds for every net
+     - Magic's 1.34 um between met3 and a top plate exempts only met3 merged
+       with the bottom plate, so a stub on the top plate's own net is
+       flagged too.
+     - medium
+     - Block met3 within 1.34 um of every capm, whatever the net.
+     - The router and the escapes keep 1.34 um from every capm shape of any
+       net, and signoff's DRC (KLayout and Magic) is clean on the op-amp.
+   * - P15. Escapes break the pin contract and drop mirror routing
+     - The ports are on met2 and the block adds the escapes, which no
+       primitive sign-off sees. The escapes give no mirror-image pins, so the
+       op-amp's differential nets are routed one by one.
+     - medium
+     - Each primitive draws its own via2 and met3 pin pads on the routing
+       grid, A and B pins mirrored about its centre, and the block keeps the
+       mirror router.
+     - Not taken yet. The router's mirror mode is tested
+       (tests/test_route.py), and the op-amp does not use it.
+   * - P16. The LEF view needs obstructions on four metals
+     - With block wiring on met3 and met4 only met5 crosses the block from
+       above, and a LEF that takes obstructions from the router layers loses
+       met1 and met2.
+     - medium
+     - Obstructions for every metal drawn, pins on the stub layer.
+     - Not taken yet. The LEF comes with the hand-over views.
+   * - P17. A lone via pad is below the minimum area
+     - A 380 nm pad is 0.144 um^2 against 0.24 um^2 (m3.6, m4.4a).
+     - medium
+     - Stretch lone pads along the preferred direction.
+     - The router adds a wire step at a pin where it changes layer, and every
+       met3 stub runs over both neighbouring nodes; signoff's DRC is clean on
+       the op-amp.
+   * - P18. Supplies are 300 nm wide
+     - A wire of width w on a node clears a neighbour's pad only for
+       w <= 0.42 um, which is why 1000 nm failed. 300 nm met3 drops 4.3 mV
+       per 100 um at 274 uA.
+     - low
+     - Reserve nodes by wire width before the stubs are placed, then widen
+       the supplies.
+     - Not taken yet.
+   * - P19. Antenna ratio on met3 and met4
+     - A gate-only net (vcm, cms) may carry 2.35 times less wire per gate
+       area on met3 and met4 than on met1 and met2.
+     - low
+     - Track antenna area per net and layer in the router.
+     - Not taken yet. signoff does not run antenna rules ("antenna rules are
+       not run" in its DRC notes).
+   * - P20. The sg13g2 side
+     - If the sg13g2 primitives also draw Metal2 buses, Metal2 and Metal3
+       routing keeps the channel problem.
+     - low
+     - Drive the escape step from the kit table, and consider Metal3 and
+       Metal4 on sg13g2.
+     - Not taken yet. Nothing is drawn on sg13g2.

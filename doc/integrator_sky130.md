@@ -159,6 +159,9 @@ supply near the class-A figure, not at the 155 uA that the plan expects (P8).
   phase_margin_deg is the lower of the two margins (second review, case 3).
 - The output stage is class AB, with capacitively coupled NMOS sinks.
 - vcm is a fixed 0.9 V port on sky130, as in the plan.
+- The router runs on met3 and met4, not met1 and met2. A third fresh reviewer
+  saw this change alone, and the findings are P13 to P20 of the design review
+  table. Wires over resistors (P13) and mirror-image pins (P15) are open.
 
 ## Op-amp layout
 
@@ -443,20 +446,27 @@ and 59.5 dB with the drives on vdd (tt, slow_hot, fast_cold, run on
 
 Run A took 235 s on eight cores, and the same run on two cores (taskset to
 two CPUs) took 726 s. The sky130 models load and solve an operating point in
-0.18 s with the include lines that signoff writes, so the time goes into the
+0.18 s with the include lines that signoff writes, so the time went into the
 transients of the integrator bench, about a minute each for 33 runs.
 
-The CI budget below is rebuilt from one whole `bash .ci/run` on a clean clone
-with an empty HOME, run on two cores (taskset) on 2026-12-23. The rows still
-to come keep the plan's figures.
+With the op-amp layout the loop bench runs on an extracted netlist of about
+33,000 elements, and a run takes about a minute on one core with the inner
+nodesets. Run C took 11 min 47 s on eight cores with 72 min of CPU time.
 
-| step | measured on two cores | plan |
+The CI budget below is from one whole `bash .ci/run` on a clean clone of
+9f4d288 with an empty HOME, on this machine's eight cores, on 2026-12-23. It
+was not repeated on two cores. From the CPU time of run C alone, the
+integrator step needs at least 36 minutes on two cores, and with the
+schematic check and the tests the whole run would likely pass the plan's
+60 minutes there.
+
+| step | measured on eight cores | plan (two cores) |
 |---|---|---|
-| install (venv present on this machine's Python) | 14 s | 3 min |
-| build every GDS and netlist | 0 s | 2 min |
-| pytest, 118 tests with the bench comparisons (126 since) | 144 s | 4 min |
-| signoff, sky130 primitive grid | 10 s | 10 min for both grids |
-| signoff, sky130 integrator on the schematic | 688 s | 20 min |
+| install (venv created) | 19 s | 3 min |
+| build every GDS and netlist, both layout checks | 14 s | 2 min |
+| pytest, 371 tests | 269 s | 4 min |
+| signoff, sky130 primitive grid (25 cells, one fault) | 20 s | 10 min for both grids |
+| signoff, sky130 integrator (extracted op-amp, three faults) | 1044 s | 20 min |
 | signoff, sg13g2 integrator | not built | 10 min |
-| schematic check, three corners, both kits | not built | 8 min |
-| whole run | 857 s | 60 min limit |
+| schematic check, four benches on sky130 | 449 s | 8 min with both kits |
+| whole run | 1815 s | 60 min limit |
