@@ -84,9 +84,10 @@ operation its pull-down devices carry no current.
 | XMSU, XMSD | pfet, nfet | 1/4, 0.42/1 | 1 | 1 uA, 0 | start-up |
 | XMKA, XMKB | nfet | 0.5/0.5 | 2 | 0 | start-up pull-downs |
 
-The currents are those of the Step 2 schematic (benches/review/r1_operating_points.sp,
-2026-12-23), whose devices had the same total width and length in half as
-many units.
+The currents are from benches/review/r1_operating_points.sp at tt, run on the
+Step 2 schematic, whose devices had the same total width and length in half
+as many units, and again on the revised one (2026-12-23), which gives the
+same currents within 1 %.
 
 ## Integrator and DAC
 
@@ -297,27 +298,27 @@ where the intact design passes with the least to spare.
 The operating points below come from benches/review/r1_operating_points.sp
 with the DAC held in the up state and the inductor feedback of the
 integrator bench (`benches/review/run benches/review/r1_operating_points.sp
-CORNER`, run on 2026-12-23). slow_cold is ss, -40 C, 1.62 V with the
+CORNER`, run on 2026-12-23 on the revised schematic). slow_cold is ss, -40 C, 1.62 V with the
 passives high. The margin is |V_ds| - |V_dsat|, and a negative margin is a
 device in triode.
 
 | device | slow_cold | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
 | XM1 (pair) | 168 mV | 418 mV | 310 mV | 551 mV |
-| XM2 (pair) | 111 mV | 344 mV | 236 mV | 475 mV |
-| XMT (tail) | 212 mV | 257 mV | 293 mV | 236 mV |
-| XM3 (fixed half-load) | 924 mV | 745 mV | 550 mV | 875 mV |
-| XM6P (second stage) | 648 mV | 821 mV | 618 mV | 1020 mV |
-| XM7P (class-AB sink) | 749 mV | 713 mV | 665 mV | 749 mV |
-| XMCT (CMFB tail) | 57 mV | 85 mV | 74 mV | 92 mV |
-| XM8 (CMFB pair) | 17 mV | 219 mV | 88 mV | 377 mV |
-| XMR (reference OTA output) | -37 mV | 224 mV | 169 mV | 326 mV |
-| XMPB (reference mirror) | 34 mV | 242 mV | 98 mV | 398 mV |
+| XM2 (pair) | 112 mV | 344 mV | 237 mV | 476 mV |
+| XMT (tail) | 210 mV | 256 mV | 293 mV | 236 mV |
+| XM3 (fixed half-load) | 919 mV | 740 mV | 547 mV | 871 mV |
+| XM6P (second stage) | 649 mV | 822 mV | 619 mV | 1020 mV |
+| XM7P (class-AB sink) | 746 mV | 712 mV | 663 mV | 748 mV |
+| XMCT (CMFB tail) | 57 mV | 85 mV | 75 mV | 92 mV |
+| XM8 (CMFB pair) | 38 mV | 243 mV | 110 mV | 401 mV |
+| XMR (reference OTA output) | -36 mV | 224 mV | 169 mV | 326 mV |
+| XMPB (reference mirror) | 35 mV | 242 mV | 98 mV | 398 mV |
 | XMDP (DAC source) | 67 mV | 106 mV | 107 mV | 109 mV |
-| XMDC (source cascode) | 1 mV | 230 mV | 87 mV | 367 mV |
-| XMDN (DAC sink) | 218 mV | 300 mV | 253 mV | 317 mV |
-| XSNU (on sink switch) | 45 mV | -89 mV | -56 mV | -115 mV |
-| XSPU (on source switch) | 115 mV | -27 mV | -164 mV | 57 mV |
+| XMDC (source cascode) | 2 mV | 231 mV | 87 mV | 367 mV |
+| XMDN (DAC sink) | 254 mV | 302 mV | 272 mV | 317 mV |
+| XSNU (on sink switch) | 43 mV | -89 mV | -56 mV | -116 mV |
+| XSPU (on source switch) | 117 mV | -27 mV | -163 mV | 58 mV |
 
 The slow and cold crossing is the tight point (R1 of the design review). dacp
 sits at 0.105 V there, so the reference OTA's output device XMR is just in
@@ -325,14 +326,14 @@ triode and the source cascode XMDC is at the edge. The DAC still delivers
 37.7 uA against 41.5 uA at tt, and I_fb*R_in is 1.1 % off vfs
 (benches/review/dc_figures.sp at slow_cold), because the reference loop sets
 the current and not the device margins. The CMFB pair
-keeps 17 mV. The switches are meant to be in triode. The start-up pull-downs
+keeps 38 mV. The switches are meant to be in triode. The start-up pull-downs
 carry no current at any corner.
 
 ## Noise
 
 Per-device integrated noise at slow_hot, 20 Hz to 22 kHz, input-referred
 (`benches/review/run benches/review/r6_noise_budget.sp slow_hot`, grouped
-by benches/review/noise_table.py, run on 2026-12-23). That deck uses
+by benches/review/noise_table.py, run on 2026-12-23 on the revised schematic). That deck uses
 ngspice's own totals, which run one grid step past 20 kHz, to 22.4 kHz, so
 its total reads 7.65 uVrms where the integrator bench, which integrates by
 trapezoids to exactly 22 kHz, reads 7.50 uVrms.
@@ -345,8 +346,8 @@ trapezoids to exactly 22 kHz, reads 7.50 uVrms.
 | XRDN (sink degeneration) | 5.72 | 9.8 % |
 | XMDP (DAC source) | 2.15 | 3.7 % |
 | XMDN (DAC sink) | 2.09 | 3.6 % |
-| XM3C, XM4C (feedback half-loads) | 1.50, 1.51 | 5.2 % |
-| XM3, XM4 (fixed half-loads) | 0.42, 0.42 | 1.4 % |
+| XM3C, XM4C (feedback half-loads) | 1.51, 1.52 | 5.2 % |
+| XM3, XM4 (fixed half-loads) | 0.43, 0.43 | 1.4 % |
 | total of the deck | 58.5 | 7.65 uVrms |
 
 The pair's share is mostly flicker noise, which is why the pair is 1000 um^2
