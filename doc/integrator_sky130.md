@@ -263,7 +263,11 @@ at the three corners and the differential one 68.5, 76.7 and 59.6 degrees.
 Wiring adds about 0.4 pF to each first-stage node (a, b), 0.33 pF to each
 output and 0.2 pF to each input, summed over the capacitors of the extracted
 netlist at slow_hot, so the extracted op-amp loses 7 % of its bandwidth at
-slow_hot and 6 degrees of margin at fast_cold against the schematic.
+slow_hot and 6 degrees of margin at fast_cold against the schematic. As a
+check of those sums, the schematic of the first layout with the summed
+capacitances added to vss at those nodes read 10.30 MHz at slow_hot and
+56.1 degrees at fast_cold, against 9.79 MHz and 55.4 degrees on its
+extracted netlist.
 
 The first layout, with the 2.85 x 13 um nulling resistors of Step 2, read
 9.79 MHz at slow_hot and 55.4 degrees at fast_cold after extraction. A
