@@ -468,3 +468,121 @@ fixed yet unless the last column says so.
      - Drive the escape step from the kit table, and consider Metal3 and
        Metal4 on sg13g2.
      - Not taken yet. Nothing is drawn on sg13g2.
+
+Review after the op-amp layout
+------------------------------
+
+Two findings came out of probes on the op-amp layout and its primitives. The
+ring probes removed one side of one ring in scratch copies of the generator.
+The random draw took 54 sets of legal primitive parameters, built 51 of them
+and ran each through signoff's DRC and LVS and both of our layout checks.
+A fresh reviewer then read the requirements, the plan, the sky130 design note
+and schematics and the work items that follow, and found R11 to R15. Those
+are fixed in the steps named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10. An open ring inside or around a closed one passes the ring check
+     - The check passed a device when any closed ring of its kind on its
+       supply held it. With the right side of the op-amp's block ring left
+       out, every device still sat in its part's closed ring, and with the
+       right side of the ring of opamp_pair_cm left out, its devices still
+       sat in the closed block ring. Both probes passed (494 devices, 16
+       rings), and an open tap ring is clean in DRC and LVS. The planted
+       fault opened every ring at once, so it was caught while the single
+       gap was not.
+     - high
+     - Every ring must be closed, so a piece of tap that wraps a device on
+       three sides without closing fails. The block must sit in one closed
+       ring whose hole holds every device and every other piece of tap.
+       The README gives the rule and how tap strips and well ties pass it.
+     - Cases in tests/test_opamp.py (the block ring and the ring of
+       opamp_pair_cm without their right side, an n-well ring of
+       opamp_pair_out without its top side, a gap of one grid step in the
+       block ring) and tests/test_checks.py (each of the four sides of a
+       pair's ring, a one-step gap in a substrate and an n-well ring and in
+       an empty ring, a strip and an L of tap beside devices that must pass,
+       a tap bent round a row that must fail, every grid cell passing). The
+       faults ring_gap (one part's ring) and ring_gap_block (the block ring)
+       of signoff/integrator_sky130.toml, and ring_gap (the n-well ring of
+       mirror_pfet_1to4) and ring_gap_all of signoff/primitives_sky130.toml.
+   * - R11. CI cannot hold the extracted integrator on two cores
+     - On two cores the loop bench and faults on the extracted op-amp take
+       about 24 minutes, and 33 runs of the integrator bench on an extracted
+       integrator at about 5 minutes a run would take about 80 minutes. Each
+       30-sample run also carries the 136-period transient that no sample
+       row reads.
+     - high
+     - Time one run of each bench on the extracted integrator, then fit two
+       cores without judging less: sample rows read their figure from a deck
+       that holds only what they need, the schematic check runs no samples
+       and the tests run in parallel.
+     - To come with the extracted integrator (Step 7), timed by
+       ``taskset -c 0,1 bash .ci/run`` on a clean clone.
+   * - R12. Margin work lands in the signed-off op-amp
+     - The supply row needs 20.9 uA off its worst sample, and apart from the
+       41.5 uA DAC the integrator's own branches draw about 15 uA, so any
+       cut must come from the op-amp's class-AB idle current. A change to
+       the schematic alone then fails the op-amp's LVS.
+     - medium
+     - Every op-amp change goes into its generator and schematic together,
+       and the op-amp is signed off again after extraction.
+     - The op-amp's DRC, LVS and extraction in every ``signoff run`` of
+       signoff/integrator_sky130.toml.
+   * - R13. The R_t formula reads named devices, which extraction renumbers
+     - rt_error_pct builds R_t from the g_m of named devices and
+       fs_error_pct reads inner nets. On an extracted netlist the devices
+       are renumbered, so the reads find nothing and the rows fail as
+       figures that cannot be read.
+     - medium
+     - Label the probed inner nets in the layout, and find the devices by
+       their terminal nets or measure their conductances by small-signal
+       runs, with a test on an extracted netlist.
+     - To come with the extracted integrator (Step 7).
+   * - R14. The budget's factor-2 check hides behind flicker noise
+     - 4kT R_t B for 20 kOhm over 22 kHz at 300 K is -111.4 dB and twice it
+       -108.4 dB, so "about -110 dB" passes both. Against noise_uvrms at tt
+       the formula reads 26 % low and a doubled R_t 4 % high.
+     - medium
+     - Compare the budget's thermal power with the bench's white noise,
+       4kT B times the R_t that .noise reads at 100 kHz (the correct budget
+       reads 7 % low, a doubled one 31 % high), and check the first result
+       to 0.1 dB against a hand calculation.
+     - To come with the noise budget in code (Step 9).
+   * - R15. A missed stretch row on the pending list blocks every release
+     - tau_error_pct measures the untrimmed R_in*C_o (37.6 % at slow_hot).
+       Listed in signoff/pending it blocks a release unless shown out of
+       reach, and no trim moves an untrimmed figure.
+     - medium
+     - List the missed row with the corner analysis of res_high_po and
+       cap_mim_m3_1 and three recorded attempts, so it may stand at a
+       release.
+     - To come with the corner crossings (Step 5).
+   * - R16. A wide resistor array fails met1.3a
+     - In the random draw, resistor_array(w=5730, l=10150, segments=4,
+       resistors=3, dummies=2, connection="parallel") has 8 marks of
+       Magic's met1.3a, at (5.695, 23.98) um and seven more places. Each
+       dummy was tied to the ring by its own met1 strap, 5.33 um wide and so
+       large metal. Where two of them land 0.61 um apart on the ring's
+       0.41 um met1, the two strips of ring within 0.28 um of each strap are
+       only 50 nm apart. At w = 2850 the straps are below 3 um, and with one
+       dummy at each end no two straps are neighbours.
+     - medium
+     - Neighbouring dummies share one met1 plate at each head, from the
+       first dummy's head to the last and onto the ring.
+       resistor_array_wide (that cell) and resistor_array_series
+       (w = 690, in series) join the grid, so every res_high_po width of the
+       kit table is on it.
+     - signoff's DRC and LVS on every grid cell in
+       signoff/primitives_sky130.toml, and the resistor row on both new
+       cells (0.195 % at fast_cold on resistor_array_wide against 0.2 %,
+       signoff run of 2026-12-23). tests/test_resistor.py rebuilds the
+       rule's layers and checks every resistor cell of the grid; with the
+       old ties it fails on resistor_array_wide.

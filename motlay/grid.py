@@ -25,6 +25,8 @@ GRID = {
         {"cell": "resistor_array_small", "primitive": "resistor_array", "w": 350, "l": 510, "segments": 2, "resistors": 2, "dummies": 1},
         {"cell": "resistor_array_typical", "primitive": "resistor_array", "w": 1410, "l": 10000, "segments": 2, "resistors": 2, "dummies": 1},
         {"cell": "resistor_array_large", "primitive": "resistor_array", "w": 2850, "l": 20000, "segments": 4, "resistors": 3, "dummies": 2},
+        {"cell": "resistor_array_wide", "primitive": "resistor_array", "w": 5730, "l": 10150, "segments": 4, "resistors": 3, "dummies": 2},
+        {"cell": "resistor_array_series", "primitive": "resistor_array", "w": 690, "l": 20000, "segments": 4, "resistors": 2, "dummies": 1, "connection": "series"},
 
         # CAPACITOR ARRAYS
         {"cell": "capacitor_array_small", "primitive": "capacitor_array", "unit": 1000, "rows": 2, "columns": 4, "groups": 2},

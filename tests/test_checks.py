@@ -131,26 +131,121 @@ def test_every_grid_cell_passes_both_checks(sky130, tmp_path, cell):
 
 # RING
 
-def open_ring(kit, layout, side):
-    """Removes the tap of one side of the outermost ring."""
-    cell = layout.top_cells()[0]
-    tap = layer(kit, layout, "tap")
-    box = kdb.Region(cell.begin_shapes_rec(tap)).bbox()
+def ring_box(kit, layout, within=None):
+    """Outer box of the outermost tap, or of the outermost tap inside within."""
+    tap = kdb.Region(layout.top_cells()[0].begin_shapes_rec(layer(kit, layout, "tap")))
+    if within is not None:
+        tap = tap.inside(kdb.Region(within))
+    return tap.bbox()
+
+
+def side_box(kit, box, side):
+    """The part of a ring's outer box that one side alone covers."""
     width = kit.rule("licon.size") + 2 * kit.rule("licon.tap_enclosure")
-    cut = {"left": kdb.Box(box.left, box.bottom + width, box.left + width, box.top - width),
-           "top": kdb.Box(box.left + width, box.top - width, box.right - width, box.top)}[side]
-    shapes = cell.shapes(tap)
+    return {"left": kdb.Box(box.left, box.bottom + width, box.left + width, box.top - width),
+            "right": kdb.Box(box.right - width, box.bottom + width, box.right, box.top - width),
+            "bottom": kdb.Box(box.left + width, box.bottom, box.right - width, box.bottom + width),
+            "top": kdb.Box(box.left + width, box.top - width, box.right - width, box.top)}[side]
+
+
+def open_ring(kit, layout, side, box=None):
+    """Removes the tap of one side of a ring, the outermost one unless box names another."""
+    cell = layout.top_cells()[0]
+    shapes = cell.shapes(layer(kit, layout, "tap"))
+    cut = side_box(kit, box or ring_box(kit, layout), side)
     for shape in list(shapes.each_overlapping(cut)):
         shapes.erase(shape)
 
 
-@pytest.mark.parametrize("side", ["left", "top"])
+def slit(kit, layout, side, box=None, gap=None):
+    """Cuts the tap of one side of a ring across its middle, gap nm wide."""
+    gap = gap or kit.grid
+    cell = layout.top_cells()[0]
+    tap = layer(kit, layout, "tap")
+    cut = side_box(kit, box or ring_box(kit, layout), side)
+    middle = cut.center()
+    if side in ("left", "right"):
+        cut = kdb.Box(cut.left, middle.y - middle.y % kit.grid, cut.right, middle.y - middle.y % kit.grid + gap)
+    else:
+        cut = kdb.Box(middle.x - middle.x % kit.grid, cut.bottom, middle.x - middle.x % kit.grid + gap, cut.top)
+    region = kdb.Region(cell.begin_shapes_rec(tap)) - kdb.Region(cut)
+    cell.shapes(tap).clear()
+    cell.shapes(tap).insert(region)
+
+
+def misses(kit, layout):
+    passed, lines = rings.check(kit, extract(kit, layout))
+    assert not passed, lines
+    return [line for line in lines if "MISS" in line]
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
 def test_ring_with_one_side_removed_fails(sky130, tmp_path, side):
     layout = read_gds(built(sky130, tmp_path, "pair_abba_nfet_small"))
     open_ring(sky130, layout, side)
-    passed, lines = rings.check(sky130, extract(sky130, layout))
-    assert not passed
-    assert any("not inside a closed substrate ring" in line for line in lines), lines
+    found = misses(sky130, layout)
+    assert any("open substrate ring on vss" in line and "wraps 8 devices" in line for line in found), found
+    assert any("not inside a closed substrate ring" in line for line in found), found
+
+
+@pytest.mark.parametrize("cell, kind", [("pair_abba_nfet_small", "substrate"), ("mirror_pfet_1to4", "nwell")])
+def test_gap_of_one_grid_step_fails(sky130, tmp_path, cell, kind):
+    layout = read_gds(built(sky130, tmp_path, cell))
+    slit(sky130, layout, "right")
+    found = misses(sky130, layout)
+    assert any(f"open {kind} ring" in line for line in found), found
+
+
+def test_gap_in_an_empty_ring_fails(sky130, tmp_path):
+    layout = read_gds(built(sky130, tmp_path, "substrate_ring_small"))
+    slit(sky130, layout, "top")
+    assert misses(sky130, layout) == ["substrate_ring_small: MISS, no closed tap ring"]
+
+
+def tap_shape(kit, layout, boxes, well):
+    """Tap of one kind over the union of boxes, with its implant."""
+    cell = layout.top_cells()[0]
+    region = kdb.Region()
+    for box in boxes:
+        region.insert(box)
+    cell.shapes(layer(kit, layout, "tap")).insert(region)
+    cell.shapes(layer(kit, layout, "nsdm" if well else "psdm")).insert(region.sized(125))
+    if well:
+        cell.shapes(layer(kit, layout, "nwell")).insert(region.sized(180))
+
+
+def gate_box(extraction):
+    box = extraction.devices[0].box
+    for device in extraction.devices:
+        box = box + device.box
+    return box
+
+
+def test_tap_strip_and_tie_beside_devices_pass(sky130, tmp_path):
+    # A strip above the row, and an L round its lower left corner whose box holds half the row
+    layout = read_gds(built(sky130, tmp_path, "pair_crossquad_nfet_typical"))
+    extraction = extract(sky130, layout)
+    hole, row = extraction.rings[0].holes.bbox(), gate_box(extraction)
+    tap_shape(sky130, layout, [kdb.Box(row.left, hole.top - 400, row.right, hole.top - 100)], well=False)
+    left, bottom = hole.left + 100, hole.bottom + 100
+    tap_shape(sky130, layout, [kdb.Box(left, bottom, row.center().x, bottom + 300),
+                               kdb.Box(left, bottom, left + 300, row.top)], well=False)
+    extraction = extract(sky130, layout)
+    assert len(extraction.taps) == 3
+    passed, lines = rings.check(sky130, extraction)
+    assert passed, lines
+
+
+def test_tap_bent_round_the_row_is_an_open_ring(sky130, tmp_path):
+    layout = read_gds(built(sky130, tmp_path, "pair_abba_nfet_typical"))
+    extraction = extract(sky130, layout)
+    hole, row = extraction.rings[0].holes.bbox(), gate_box(extraction)
+    top = hole.top - 100
+    tap_shape(sky130, layout, [kdb.Box(row.left - 400, top - 300, row.right + 400, top),
+                               kdb.Box(row.left - 400, row.bottom, row.left - 100, top),
+                               kdb.Box(row.right + 100, row.bottom, row.right + 400, top)], well=False)
+    found = misses(sky130, layout)
+    assert len(found) == 1 and "open substrate ring" in found[0], found
 
 
 def test_ring_on_the_wrong_net_fails(sky130, tmp_path):

@@ -11,6 +11,7 @@ from motlay.checks.extract import read_gds
 from motlay.checks.layout import extract
 from motlay.draw.canvas import Canvas
 from motlay.primitives import pair, resistor_array
+from tests.test_checks import misses, open_ring, slit
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "sky130" / "motlay_opamp.spice"
@@ -49,6 +50,52 @@ def test_both_layout_checks_pass(sky130, block):
     for judge in (centroid.check, rings.check):
         passed, lines = judge(sky130, extraction)
         assert passed, lines
+
+
+# RING GAPS
+
+def part_ring(sky130, built, name):
+    """Outer box of a part's ring in the op-amp."""
+    part = next(part for part in built.parts if part.name == name)
+    tap = part.primitive.layout.layer(*sky130.layer("tap"))
+    return kdb.Region(part.primitive.cell.begin_shapes_rec(tap)).bbox().transformed(part.trans)
+
+
+def test_block_ring_without_its_right_side_fails(sky130, block):
+    _, gds = block
+    layout = read_gds(gds)
+    open_ring(sky130, layout, "right")
+    found = misses(sky130, layout)
+    assert any("open substrate ring on vss" in line and "wraps 494 devices" in line for line in found), found
+    assert any("no closed ring encloses the whole block" in line for line in found), found
+    assert not any("not inside" in line for line in found), found
+
+
+def test_block_ring_with_a_gap_of_one_grid_step_fails(sky130, block):
+    _, gds = block
+    layout = read_gds(gds)
+    slit(sky130, layout, "left")
+    found = misses(sky130, layout)
+    assert len(found) == 2 and "open substrate ring" in found[0] and "whole block" in found[1], found
+
+
+def test_nfet_part_ring_without_its_right_side_fails(sky130, block):
+    built, gds = block
+    layout = read_gds(gds)
+    open_ring(sky130, layout, "right", part_ring(sky130, built, "opamp_pair_cm"))
+    found = misses(sky130, layout)
+    assert len(found) == 1, found
+    assert "open substrate ring on vss" in found[0], found
+
+
+def test_pfet_part_nwell_ring_without_one_side_fails(sky130, block):
+    built, gds = block
+    layout = read_gds(gds)
+    open_ring(sky130, layout, "top", part_ring(sky130, built, "opamp_pair_out"))
+    found = misses(sky130, layout)
+    assert any("open nwell ring on vdd" in line for line in found), found
+    assert any("pfet" in line and "not inside a closed nwell ring on vdd" in line for line in found), found
+    assert not any("whole block" in line for line in found), found
 
 
 def test_router_figures_agree_with_the_drawing(sky130, block):

@@ -15,6 +15,7 @@ from motlay.primitives.resistor import abba_sequence, resistor_row_primitive
 
 ARRAYS = [entry for entry in GRID["sky130"] if entry["primitive"] == "resistor_array"]
 NAMES = [entry["cell"] for entry in ARRAYS]
+PARALLEL = [entry["cell"] for entry in ARRAYS if entry.get("connection", "parallel") == "parallel"]
 STANDIN = spice.case("standin_resistor.spice")
 
 
@@ -108,7 +109,7 @@ def test_drawn_segment_count_equals_netlist(sky130, built, cell):
     assert (poly & polyres).merged().count() == len(primitive.devices)
 
 
-@pytest.mark.parametrize("cell", NAMES)
+@pytest.mark.parametrize("cell", PARALLEL)
 def test_drawn_nets_and_sizes_equal_netlist(sky130, built, cell):
     entry, primitive, gds = built[cell]
     drawn = Counter((nets, w, l) for nets, w, l, _, _ in drawn_resistors(sky130, gds))
@@ -118,7 +119,7 @@ def test_drawn_nets_and_sizes_equal_netlist(sky130, built, cell):
     assert all(d.plus == d.minus == "vss" for d in primitive.devices if d.group == DUMMY)
 
 
-@pytest.mark.parametrize("cell", NAMES)
+@pytest.mark.parametrize("cell", PARALLEL)
 def test_group_centroids_coincide(sky130, built, cell):
     entry, _, gds = built[cell]
     found = centroids(drawn_resistors(sky130, gds))
@@ -153,6 +154,51 @@ def test_drawn_slots_are_licon1b_by_licon1c(sky130, built, cell):
     slots = [box.bbox() for box in licon.interacting(poly).each()]
     assert len(slots) == 2 * len(slot_positions(sky130, entry["w"])) * len(primitive.devices)
     assert {(box.width(), box.height()) for box in slots} == {(190, 2000)}
+
+
+# LARGE METAL
+
+def met1_of(kit, gds: Path) -> kdb.Region:
+    layout = read_gds(gds)
+    top = list(layout.top_cells())[0]
+    return kdb.Region(top.begin_shapes_rec(layout.layer(*kit.layer("met1")))).merged()
+
+
+def large(met1: kdb.Region) -> kdb.Region:
+    """Met1 wider than 3 um in both directions."""
+    return met1.sized(-1500).sized(1500)
+
+
+def large_metal_marks(met1: kdb.Region) -> kdb.EdgePairs:
+    """Magic's met1.3a: met1 within 280 nm of large met1 must keep 280 nm from other such met1."""
+    huge = large(met1)
+    halo = (huge.sized(280) - huge) & met1
+    return halo.space_check(280)
+
+
+# Two squares hang from one 410 nm band, as two dummy straps do from the ring. The band
+# within 280 nm of each square is flagged when the two pieces are apart by less than 280 nm.
+@pytest.mark.parametrize("side, gap, flagged", [
+    (3005, 610, True), (3000, 610, False),
+    (3005, 560, False), (3005, 565, True),
+    (3005, 835, True), (3005, 840, False),
+])
+def test_large_metal_marks_follow_met1_3a(side, gap, flagged):
+    met1 = kdb.Region()
+    met1.insert(kdb.Box(0, 0, side, side))
+    met1.insert(kdb.Box(side + gap, 0, 2 * side + gap, side))
+    met1.insert(kdb.Box(-1000, side, 2 * side + gap + 1000, side + 410))
+    assert (large_metal_marks(met1.merged()).count() > 0) == flagged
+
+
+@pytest.mark.parametrize("cell", NAMES)
+def test_no_met1_3a_notch_beside_large_metal(sky130, built, cell):
+    entry, _, gds = built[cell]
+    met1 = met1_of(sky130, gds)
+    if entry["w"] == 5730:
+        assert not large(met1).is_empty()
+    marks = large_metal_marks(met1)
+    assert marks.is_empty(), [str(pair.bbox()) for pair in marks.each()]
 
 
 # PARAMETERS AT AND PAST THE RULES
@@ -210,7 +256,8 @@ SERIES = {
     "resistor_pair_sense": {"w": 350, "l": 50000, "segments": 2, "connection": "series"},
     "resistor_series_three": {"w": 1410, "l": 10000, "segments": 4, "resistors": 3, "dummies": 2,
                               "connection": "series"},
-}
+} | {entry["cell"]: {key: value for key, value in entry.items() if key not in ("cell", "primitive")}
+     for entry in ARRAYS if entry.get("connection") == "series"}
 
 
 @pytest.fixture(scope="module")
@@ -349,18 +396,26 @@ def test_bench_instantiates_every_array_of_the_grid():
 
 
 # Hand figures, |R_A/R_B - 1| in letter order and the worst pair of three:
-# A larger: 1020/1000 gives 2 %, 1100/1000 gives 10 %, and 1060, 1000, 1020 give 6 % (A/B).
-# B larger: 1000/1020 gives 1.961 %, 1000/1100 gives 9.091 %, and 1000, 1060, 1020 give
-# 5.660 % (A/B), where the larger resistor over the smaller would read 6 %.
+# A larger: 1020/1000 gives 2 %, 1100/1000 gives 10 %, 1060, 1000, 1020 give 6 % (A/B),
+# 1050, 1010, 1000 give 5 % (A/C) and 1040/1000 gives 4 %.
+# B larger: 1000/1020 gives 1.961 %, 1000/1100 gives 9.091 %, 1000, 1060, 1020 give
+# 5.660 % (A/B), 1000, 1010, 1050 give 4.762 % (A/C) and 1000/1040 gives 3.846 %, where
+# the larger resistor over the smaller would read 6 %, 5 % and 4 %.
 CASES = {
     "a_larger": ({"resistor_array_small": {"ra": 1020, "rb": 1000},
                   "resistor_array_typical": {"ra": 1100, "rb": 1000},
-                  "resistor_array_large": {"ra": 1060, "rb": 1000, "rc": 1020}},
-                 {"resistor_array_small": 2.0, "resistor_array_typical": 10.0, "resistor_array_large": 6.0}),
+                  "resistor_array_large": {"ra": 1060, "rb": 1000, "rc": 1020},
+                  "resistor_array_wide": {"ra": 1050, "rb": 1010, "rc": 1000},
+                  "resistor_array_series": {"ra": 1040, "rb": 1000}},
+                 {"resistor_array_small": 2.0, "resistor_array_typical": 10.0, "resistor_array_large": 6.0,
+                  "resistor_array_wide": 5.0, "resistor_array_series": 4.0}),
     "b_larger": ({"resistor_array_small": {"ra": 1000, "rb": 1020},
                   "resistor_array_typical": {"ra": 1000, "rb": 1100},
-                  "resistor_array_large": {"ra": 1000, "rb": 1060, "rc": 1020}},
-                 {"resistor_array_small": 1.961, "resistor_array_typical": 9.091, "resistor_array_large": 5.660}),
+                  "resistor_array_large": {"ra": 1000, "rb": 1060, "rc": 1020},
+                  "resistor_array_wide": {"ra": 1000, "rb": 1010, "rc": 1050},
+                  "resistor_array_series": {"ra": 1000, "rb": 1040}},
+                 {"resistor_array_small": 1.961, "resistor_array_typical": 9.091, "resistor_array_large": 5.660,
+                  "resistor_array_wide": 4.762, "resistor_array_series": 3.846}),
 }
 
 

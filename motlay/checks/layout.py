@@ -22,17 +22,26 @@ class Found:
 
 
 @dataclass
-class Ring:
+class Tap:
     kind: str                     # substrate or nwell
     net: str
-    holes: kdb.Region
+    shape: kdb.Polygon            # one merged piece of tap
+    holes: kdb.Region             # what the piece encloses, empty unless it closes
+
+    @property
+    def closed(self) -> bool:
+        return not self.holes.is_empty()
 
 
 @dataclass
 class Extraction:
     cell: str
     devices: list[Found]
-    rings: list[Ring]
+    taps: list[Tap]
+
+    @property
+    def rings(self) -> list[Tap]:
+        return [tap for tap in self.taps if tap.closed]
 
 
 def top_cell(layout: kdb.Layout, cell_name: str | None = None) -> kdb.Cell:
@@ -52,10 +61,10 @@ def _present(kit: Kit, name: str) -> bool:
 
 
 def extract(kit: Kit, layout: kdb.Layout, cell_name: str | None = None) -> Extraction:
-    """Devices with their nets and the closed tap rings, from the drawn layers and labels."""
+    """Devices with their nets and every piece of ring tap, from the drawn layers and labels."""
     top = top_cell(layout, cell_name)
     l2n, circuit, derived, metals = _netlist(kit, layout, top)
-    return Extraction(top.name, _devices(kit, layout, circuit, derived, metals), _rings(l2n, derived))
+    return Extraction(top.name, _devices(kit, layout, circuit, derived, metals), _taps(l2n, derived))
 
 
 def net_shapes(kit: Kit, layout: kdb.Layout, cell_name: str | None = None) -> dict[str, dict[str, kdb.Region]]:
@@ -161,19 +170,21 @@ def _devices(kit: Kit, layout: kdb.Layout, circuit, derived: dict, metals: dict)
     return found
 
 
-def _rings(l2n, derived: dict) -> list[Ring]:
-    rings = []
+def _taps(l2n, derived: dict) -> list[Tap]:
+    taps = []
     for ring_kind, tap_name in RING_TAPS.items():
         region = derived[tap_name]
         for polygon in region.merged().each():
-            if polygon.holes() == 0:
-                continue
-            hull = kdb.Region(kdb.Polygon(list(polygon.each_point_hull())))
-            holes = hull - kdb.Region(polygon)
+            holes = hull(polygon) - kdb.Region(polygon) if polygon.holes() else kdb.Region()
             inside = polygon.decompose_convex()[0].bbox().center()
             net = l2n.probe_net(region, inside)
-            rings.append(Ring(ring_kind, net.expanded_name() if net is not None else "?", holes))
-    return rings
+            taps.append(Tap(ring_kind, net.expanded_name() if net is not None else "?", polygon, holes))
+    return taps
+
+
+def hull(polygon: kdb.Polygon) -> kdb.Region:
+    """The polygon with its holes filled."""
+    return kdb.Region(kdb.Polygon(list(polygon.each_point_hull())))
 
 
 def _centroid(region: kdb.Region) -> tuple[float, float]:

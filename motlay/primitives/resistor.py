@@ -2,7 +2,7 @@ import klayout.db as kdb
 
 from motlay.draw.bus import BUS_GAP, BUS_WIDTH, WIDE_BUS
 from motlay.draw.canvas import Canvas, cut_positions
-from motlay.draw.resistor import DUMMY, ResistorRow, check_size, draw_resistor_row
+from motlay.draw.resistor import DUMMY, ResistorRow, Segment, check_size, draw_resistor_row
 from motlay.kit import Kit
 from motlay.primitives.base import RING_MARGIN, Primitive, Resistor, new_canvas, ring_around
 
@@ -87,18 +87,32 @@ def resistor_row_primitive(kit: Kit, name: str, w: int, l: int, sequence: list[s
     return primitive
 
 
+def dummy_runs(row: ResistorRow) -> list[list[Segment]]:
+    """The dummy segments of a row, gathered into runs of neighbours."""
+    runs: list[list[Segment]] = []
+    previous = None
+    for segment in row.segments:
+        if segment.group == DUMMY:
+            if previous != DUMMY:
+                runs.append([])
+            runs[-1].append(segment)
+        previous = segment.group
+    return runs
+
+
 def finish(canvas: Canvas, row: ResistorRow, name: str, nets: list[str], pins: dict[str, kdb.Box]) -> Primitive:
     """Ring, dummy ties and port labels; pins gives the met2 pin of every net."""
     kit = canvas.kit
     rail = kit.device("res_high_po")["body"]
 
     # RING AND DUMMY TIES
+    # Neighbouring dummies share one met1 plate to the ring at each end. Separate straps wider
+    # than 3 um would leave a notch in the ring's met1 between them that Magic flags as met1.3a.
     inner, outer = ring_around(canvas, "substrate", max(RING_MARGIN, kit.rule("polyres.diff_space")))
-    for segment in row.segments:
-        if segment.group == DUMMY:
-            bottom, top = segment.heads
-            canvas.box("met1", top.left, top.bottom, top.right, outer.top)
-            canvas.box("met1", bottom.left, outer.bottom, bottom.right, bottom.top)
+    for run in dummy_runs(row):
+        first, last = run[0].heads, run[-1].heads
+        canvas.box("met1", first[1].left, first[1].bottom, last[1].right, outer.top)
+        canvas.box("met1", first[0].left, outer.bottom, last[0].right, first[0].top)
 
     # PORT LABELS
     ports = nets + [rail]

@@ -19,7 +19,14 @@ Two layout checks of our own read the GDS through klayout.db's LayoutToNetlist:
     motlay check centroid build/sky130/gds/CELL.gds --kit sky130
     motlay check ring build/sky130/gds/CELL.gds --kit sky130
 
-The centroid check gathers the devices that are not dummies by the nets on their terminals and requires the area-weighted centroids of every two groups of one device kind (gate, resistor body or MiM plate) to lie within one 5 nm grid step. The ring check requires every device to lie in the hole of a closed tap ring of its kind whose net is its supply (vss for the substrate ring, vdd for the n-well ring), and every closed ring to be on that supply. Both exit 1 on a miss, a missing or unreadable GDS.
+The centroid check gathers the devices that are not dummies by the nets on their terminals and requires the area-weighted centroids of every two groups of one device kind (gate, resistor body or MiM plate) to lie within one 5 nm grid step. The ring check reads every merged piece of p+ tap outside n-well and n+ tap inside n-well, and requires four things:
+
+- every closed ring (a piece of tap with a hole) is on its supply, vss for the substrate ring and vdd for the n-well ring;
+- every ring is closed, so no piece of tap wraps a device on three sides without closing round it (a ring with one side left out, or with a gap as narrow as one 5 nm grid step);
+- the block sits in one closed ring, whose hole holds every device and every other piece of tap of the cell;
+- every device lies in the hole of a closed ring of its kind on its supply.
+
+A piece of tap wraps a device when the device lies in a part of the piece's bounding box, outside the piece, that reaches the box edge on one side only. A straight tap strip leaves no such part, and an L- or T-shaped well tie leaves only corners that reach two sides, so strips and ties that are not rings pass. A ring with two neighbouring sides left out is an L and is not taken for an open ring. Its devices then fail only where no other closed ring of their kind holds them. Both checks exit 1 on a miss, a missing or unreadable GDS.
 
 The first block is the sky130 integrator: cells/sky130/motlay_opamp.spice and cells/sky130/motlay_integrator.spice, hand-written with the kit's devices. Its benches in benches/ (loop, integrator, jitter and hd3) are plain ngspice decks that print "name = value", and the design note doc/integrator_sky130.md gives the sizing, the operating points, the noise budget and every row's worst figure.
 
@@ -34,8 +41,8 @@ The kits are read from `$PDK_ROOT` (sky130A, and ihp-sg13g2 once that kit table 
 
 ## Sign-off
 
-Sign-off is the `signoff` command, a tool this project needs but does not contain. `signoff run signoff/primitives_sky130.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, and our benches on the extracted netlists at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending with its reason. Its fault ring_gap plants tests/faults/ring_gap.patch, which leaves one side out of every ring, and the ring check must then fail.
+Sign-off is the `signoff` command, a tool this project needs but does not contain. `signoff run signoff/primitives_sky130.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, and our benches on the extracted netlists at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending with its reason. Its fault ring_gap plants tests/faults/ring_gap.patch, which leaves one side out of the n-well ring of one cell (mirror_pfet_1to4), and ring_gap_all plants tests/faults/ring_gap_all.patch, which leaves one side out of every ring. The ring check must fail on both.
 
-`signoff run signoff/integrator_sky130.toml` signs off the op-amp layout (DRC, LVS, extraction with "rc") and judges the loop rows on the extracted op-amp at the three corners and over 30 mismatch samples, while the integrator's rows are held on the schematic until its layout exists. Its faults halved_tail and no_compensation_cap plant tests/faults/halved_tail.patch and tests/faults/no_compensation_cap.patch, which must fail the unity-gain bandwidth and the phase margin rows. Because signoff judges the extracted op-amp, .ci/run also runs `signoff sim signoff/integrator_sky130.toml BENCH --schematic` for every bench, which holds the schematic to the same rows and exits 1 on a miss.
+`signoff run signoff/integrator_sky130.toml` signs off the op-amp layout (DRC, LVS, extraction with "rc") and judges the loop rows on the extracted op-amp at the three corners and over 30 mismatch samples, while the integrator's rows are held on the schematic until its layout exists. Its faults halved_tail and no_compensation_cap plant tests/faults/halved_tail.patch and tests/faults/no_compensation_cap.patch, which must fail the unity-gain bandwidth and the phase margin rows. Its faults ring_gap and ring_gap_block plant tests/faults/ring_gap_part.patch, which opens one side of the ring of one part (opamp_pair_cm) inside the closed block ring, and tests/faults/ring_gap_block.patch, which opens one side of the block ring around closed part rings. The ring check must fail on both. Because signoff judges the extracted op-amp, .ci/run also runs `signoff sim signoff/integrator_sky130.toml BENCH --schematic` for every bench, which holds the schematic to the same rows and exits 1 on a miss.
 
 `bash .ci/run` installs what is missing, runs the tests, builds everything and runs every signoff configuration, then prints signoff/pending.

@@ -285,13 +285,14 @@ minutes a run on eight busy cores against about one minute with them.
 
 ### Faults
 
-Both op-amp faults of signoff/integrator_sky130.toml are caught in run C.
+The halved_tail and no_compensation_cap faults of signoff/integrator_sky130.toml are caught in run C. All four faults, the two ring faults among them, are caught in `signoff run signoff/integrator_sky130.toml --only faults` of 2026-12-23 after the ring check was mended, with the same figures for the first two.
 
 | fault | patch | caught by |
 |---|---|---|
 | halved_tail | 12 tail units in place of 24, in the generator and the schematic | spec:ugbw_mhz, 4.97 MHz at slow_hot, two of three corners below 10 MHz |
 | no_compensation_cap | the Miller capacitor array left out of the layout | spec:phase_margin_deg, -44.2 degrees at fast_cold, all three corners |
-| ring_gap | the ring patch of the primitive grid, every ring of the op-amp open | motlay check ring on the op-amp |
+| ring_gap | the right side of the ring of opamp_pair_cm left out, the block ring closed | motlay check ring on the op-amp (open substrate ring) |
+| ring_gap_block | the right side of the block ring left out, every part's ring closed | motlay check ring on the op-amp (no closed ring encloses the whole block) |
 
 With the halved tail the extracted op-amp reads 7.33, 4.97 and 10.32 MHz at
 tt, slow_hot and fast_cold, so the fault fails the row at the two corners
