@@ -459,20 +459,24 @@ With the op-amp layout the loop bench runs on an extracted netlist of about
 33,000 elements, and a run takes about a minute on one core with the inner
 nodesets. Run C took 11 min 47 s on eight cores with 72 min of CPU time.
 
-The CI budget below is from one whole `bash .ci/run` on a clean clone of
-9f4d288 with an empty HOME, on this machine's eight cores, on 2026-12-23. It
-was not repeated on two cores. From the CPU time of run C alone, the
-integrator step needs at least 36 minutes on two cores, and with the
-schematic check and the tests the whole run would likely pass the plan's
-60 minutes there.
+The CI table below is from one whole `taskset -c 0,1 bash .ci/run` on a
+clean clone of 2902918 (the ring check mended, four faults on the integrator
+configuration and two on the grid) with an empty HOME, on 2026-12-23. It
+passed in 50.2 minutes on two cores, with 91 minutes of CPU time. The
+column before it is the eight-core run of 9f4d288.
 
-| step | measured on eight cores | plan (two cores) |
-|---|---|---|
-| install (venv created) | 19 s | 3 min |
-| build every GDS and netlist, both layout checks | 14 s | 2 min |
-| pytest, 371 tests | 269 s | 4 min |
-| signoff, sky130 primitive grid (25 cells, one fault) | 20 s | 10 min for both grids |
-| signoff, sky130 integrator (extracted op-amp, three faults) | 1044 s | 20 min |
-| signoff, sg13g2 integrator | not built | 10 min |
-| schematic check, four benches on sky130 | 449 s | 8 min with both kits |
-| whole run | 1815 s | 60 min limit |
+| step | eight cores, 9f4d288 | two cores, 2902918 | plan (two cores) |
+|---|---|---|---|
+| install (venv created) | 19 s | 14 s | 3 min |
+| build every GDS and netlist, both layout checks | 14 s | 10 s | 2 min |
+| pytest | 269 s (371 tests) | 216 s (404 tests) | 4 min |
+| signoff, sky130 primitive grid | 20 s (25 cells, one fault) | 37 s (27 cells, two faults) | 10 min for both grids |
+| signoff, sky130 integrator (extracted op-amp) | 1044 s (three faults) | 1851 s (four faults, 342 s of them) | 20 min |
+| signoff, sg13g2 integrator | not built | not built | 10 min |
+| schematic check, four benches on sky130 | 449 s | 884 s | 8 min with both kits |
+| whole run | 1815 s | 3012 s | 60 min limit |
+
+On two cores the sky130 integrator step is 11 minutes over its plan and the
+schematic check 7 minutes over, which leaves 10 minutes for the whole sg13g2
+configuration. The cuts of design review R11 come before the sg13g2 rows
+enter CI.
