@@ -24,7 +24,7 @@ check: build
 	done
 
 test: $(PY)
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n auto
 
 clean:
 	rm -rf build

@@ -104,6 +104,30 @@ foreach loop dm cm
   let {$loop}_low = mag[0]
 end
 
+* GAIN MARGIN
+* A figure that no row holds: the differential loop's gain below 0 dB where its phase first
+* falls through -180 degrees above the unity-gain crossing. It is printed only where that
+* happens below 1 GHz; dm_phase_crossovers counts the falls.
+let dmag = db(dm)
+let dph = 180/pi*cph(dm)
+let dm_phase_crossovers = 0
+let k = 1
+while k < n
+  if dmag[k-1] lt 0 and dph[k-1] ge -180 and dph[k] lt -180
+    if dm_phase_crossovers eq 0
+      let x = (dph[k-1] + 180)/(dph[k-1] - dph[k])
+      let phase_crossover_mhz = exp(ln(f[k-1]) + x*(ln(f[k]) - ln(f[k-1])))/1e6
+      let gain_margin_db = -(dmag[k-1] + x*(dmag[k] - dmag[k-1]))
+    end
+    let dm_phase_crossovers = dm_phase_crossovers + 1
+  end
+  let k = k + 1
+end
+print dm_phase_crossovers
+if dm_phase_crossovers gt 0
+  print gain_margin_db phase_crossover_mhz
+end
+
 * FIGURES
 * The DC feedback factor of R_f against R_in is 1/2.
 let dc_gain_db = dm_low + 20*log10(2)

@@ -564,7 +564,9 @@ are fixed in the steps named in the last column.
      - List the missed row with the corner analysis of res_high_po and
        cap_mim_m3_1 and three recorded attempts, so it may stand at a
        release.
-     - To come with the corner crossings (Step 5).
+     - The analysis and three attempts in the sky130 design note, section
+       "Untrimmed time constant", and the pending row
+       motlay:stretch:tau_error_pct-sky130.
    * - R16. A wide resistor array fails met1.3a
      - In the random draw, resistor_array(w=5730, l=10150, segments=4,
        resistors=3, dummies=2, connection="parallel") has 8 marks of
@@ -586,3 +588,95 @@ are fixed in the steps named in the last column.
        signoff run of 2026-12-23). tests/test_resistor.py rebuilds the
        rule's layers and checks every resistor cell of the grid; with the
        old ties it fails on resistor_array_wide.
+
+Review at the corner crossings
+------------------------------
+
+The specification's ranges allow six crossings beyond its three corners (ss or
+ff, 1.62 to 1.98 V, -40 to 125 C, passives low or high). Each block's shortest
+bench was run at every crossing, on the schematic and for the op-amp on its
+extracted layout (benches/review/crossings), and the saturation margins of
+every device were read at the nine corners
+(benches/review/r1_operating_points.sp). The runs are in the sky130 design
+note, section "Corner crossings". R17 to R22 came out of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17. PSRR is missed at ss, -40 C and 1.62 V
+     - psrr_db read 37.2 dB with the passives high and 33.1 dB with them low,
+       against 50 dB. A regular-Vt PMOS switch with its n-well on vdd has
+       |V_th| above vcm there, so the on switch saturated and took the
+       cascode's V_sd (XMDC at -22 mV). A regular-Vt NMOS switch has V_th above
+       vdd - vcm, so its source followed its vdd-driven gate whatever its
+       width. With both fixed, 44.9 and 42.9 dB remained in the op-amp. With a
+       static DAC current its two output devices carry unequal currents, node b
+       sits 56 to 80 mV below a, the input pair keeps 147 mV of V_ds, and the
+       pair's unequal g_ds turn ripple into a differential output.
+     - high
+     - Low-Vt switches (pfet_01v8_lvt 8/0.35 um, nfet_01v8_lvt 16/0.15 um with
+       16 fingers), and the op-amp's second-stage PMOS at 10/0.25 um with 24
+       fingers in place of 10/0.5 um with 16. PSRR reads 53.7 and 51.2 dB at
+       the two crossings and at least 54.9 dB at the three corners. The
+       op-amp was signed off again after extraction with every fault caught.
+       The layout generators need the low-Vt implant (Step 6).
+     - signoff/integrator_crossings_sky130.toml in CI (psrr_db and the other
+       integrator rows at both slow and cold crossings).
+   * - R18. The DAC reference loop oscillated at every corner
+     - The loop from rs through the OTA, XMR and the PMOS mirror back to rs
+       had 64.5 dB of gain crossing unity at 5.1 MHz with -54 degrees of
+       margin at tt, because its poles at pd and rs lie below 1 MHz and the
+       shunt capacitor at og could not make og dominant. From its DC point rs
+       grew into a 915 mV limit cycle within 10 us. No row saw it, because the
+       operating point and the AC figures sit at the unstable DC point and the
+       gate lines reach the DAC through 1 uF filters.
+     - high
+     - The OTA tail falls from 2.5 to 0.31 uA, a 3.2 pF Miller capacitor
+       joins og and pd in place of the shunt capacitor, and XMR has eight
+       units. The loop crosses unity at 0.16 to 0.40 MHz with 74 to 79 degrees
+       over the nine corners, and rs stays at its DC point in a 40 us
+       transient. The supply falls by 2.2 uA.
+     - tests/test_reference_loop.py in CI (the loop at tt must keep 45
+       degrees, and tests/faults/reference_shunt_cap.patch, the first design,
+       must fail), benches/review/reference_loop and
+       benches/review/reference_settle.sp at the nine corners outside CI.
+   * - R19. Devices leave saturation at ss and -40 C
+     - XMDC (-22 mV) and XMR (-86 mV) were in triode with the passives low,
+       and the switches that should be in triode were saturated. XMPB (12 mV),
+       XM8 (38 mV) and XMR (23 mV after the fix) stay at the edge, because pd
+       sits at 0.09 V where the PMOS threshold is 1.23 V.
+     - medium
+     - The low-Vt switches of R17 give XMDC 147 mV, and XMR has eight units.
+       XMPB and XM8 are left, because the rows that they bear on (fs_error_pct
+       at 1.3 % and cm_error_mv at 31 mV at that crossing) hold.
+     - benches/review/r1_operating_points.sp at the nine corners, outside CI.
+   * - R20. The differential loop keeps under 5 dB of gain margin at two
+       crossings
+     - On the extracted op-amp the gain margin reads 4.7 dB at ff, -40 C and
+       1.98 V with the passives high and 4.9 dB at ss, -40 C and 1.62 V with
+       them high (6.9 to 8.2 dB at the three corners). No row holds it.
+     - medium
+     - None taken. The loop bench prints gain_margin_db and
+       phase_crossover_mhz at every corner, so the figure is in every run.
+     - The loop bench in every signoff run (a figure, not a row).
+   * - R21. rt_error_pct passes 20 % at the hot crossings with low passives
+     - 20.2 % at ff, 125 C, 1.62 V and 20.4 % at ss, 125 C, 1.62 V, both with
+       the passives low. The row is held at tt only, as a check of the noise
+       model.
+     - low
+     - None. Which noise source the formula misses there was not looked
+       into, and the row asks for the check at tt only.
+     - The crossings table of the design note.
+   * - R22. The wide resistor array's ratio reads 0.196 % at ss, -40 C, 1.62 V
+       with low passives
+     - resistor_ratio_error_pct 0.1956 % against 0.2 %, set by the met2 bus
+       ladder of resistor_array_wide as at fast_cold.
+     - medium
+     - The repair of the array's wiring (the open repair issue after Step 6).
+     - The primitives' crossing run, outside CI.

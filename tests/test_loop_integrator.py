@@ -52,7 +52,8 @@ def loop_gains(frequency, values):
     load = parallel(1 / (s * spice.CORNER["cload"]), feedback + R_IN)
     output = parallel(values["r2"], 1 / (s * values["c2"]), load)
     first = parallel(values["r1"], 1 / (s * values["c1"]))
-    dm = values["gm1"] * values["gm2"] * first * output * R_IN / (R_IN + feedback)
+    third = 1 / (1 + s * values["r3"] * values["c3"])
+    dm = values["gm1"] * values["gm2"] * first * third * output * R_IN / (R_IN + feedback)
     cm = values["gmc"] * output / (1 + s * values["rcm"] * values["ccm"])
     return dm, cm
 
@@ -66,6 +67,17 @@ def crossing(gain):
     k = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     x = math.log(magnitude[k]) / math.log(magnitude[k] / magnitude[k + 1])
     return frequency[k] * (frequency[k + 1] / frequency[k]) ** x, 180 + phase[k] + x * (phase[k + 1] - phase[k])
+
+
+def phase_crossover(gain):
+    """First fall of the phase through -180 degrees below unity gain, and the gain margin there."""
+    frequency = np.logspace(0, 9, 9 * 2000 + 1)
+    loop = gain(frequency)
+    magnitude = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    k = np.flatnonzero((magnitude[:-1] < 0) & (phase[:-1] >= -180) & (phase[1:] < -180))[0]
+    x = (phase[k] + 180) / (phase[k] - phase[k + 1])
+    return frequency[k] * (frequency[k + 1] / frequency[k]) ** x, -(magnitude[k] + x * (magnitude[k + 1] - magnitude[k]))
 
 
 # RUNS
@@ -241,6 +253,31 @@ def test_loop_crossing_and_margin(loop):
     frequency, margin = crossing(lambda f: loop_gains(f, figures["values"])[0])
     assert figures["ugbw_mhz"] == pytest.approx(frequency / 1e6, rel=0.01)
     assert figures["dm_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+
+
+@pytest.mark.parametrize("r3", [2e3, 8e3])
+def test_gain_margin_at_the_phase_crossover(loop, r3):
+    # A third pole at 80 or 20 MHz (c3 = 1 pF) takes the phase through -180 degrees
+    # above the crossing, the lower pole with less margin. The bench interpolates on 20
+    # points a decade, which reads a steep slope up to about 0.3 dB off.
+    figures = loop(r3=r3, c3=1e-12)
+    frequency, margin = phase_crossover(lambda f: loop_gains(f, figures["values"])[0])
+    assert figures["dm_phase_crossovers"] == 1
+    assert figures["phase_crossover_mhz"] == pytest.approx(frequency / 1e6, rel=0.02)
+    assert figures["gain_margin_db"] == pytest.approx(margin, abs=0.6)
+    assert margin > 0
+
+
+def test_gain_margin_falls_with_a_lower_third_pole(loop):
+    high, low = loop(r3=2e3, c3=1e-12), loop(r3=8e3, c3=1e-12)
+    assert high["gain_margin_db"] > low["gain_margin_db"] + 3
+    assert high["phase_crossover_mhz"] > low["phase_crossover_mhz"]
+
+
+def test_no_phase_crossover_prints_no_gain_margin(loop):
+    figures = loop()
+    assert figures["dm_phase_crossovers"] == 0
+    assert "gain_margin_db" not in figures and "phase_crossover_mhz" not in figures
 
 
 def test_dc_gain(loop):

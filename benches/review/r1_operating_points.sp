@@ -1,5 +1,5 @@
 * Operating points and saturation margins of the sky130 integrator (static up state)
-* Corners: slow_cold for finding R1, and tt, slow_hot and fast_cold beside it.
+* Corners: the three of the specification and the six crossings of benches/review/run.
 
 .include ../../../../cells/sky130/motlay_opamp.spice
 .include ../../../../cells/sky130/motlay_integrator.spice
@@ -66,8 +66,8 @@ echo device xmnd $&@m.xdut.xmnd.msky130_fd_pr__nfet_01v8[id] $&@m.xdut.xmnd.msky
 echo device xmdp $&@m.xdut.xmdp.msky130_fd_pr__pfet_01v8[id] $&@m.xdut.xmdp.msky130_fd_pr__pfet_01v8[vgs] $&@m.xdut.xmdp.msky130_fd_pr__pfet_01v8[vds] $&@m.xdut.xmdp.msky130_fd_pr__pfet_01v8[vdsat]
 echo device xmdc $&@m.xdut.xmdc.msky130_fd_pr__pfet_01v8[id] $&@m.xdut.xmdc.msky130_fd_pr__pfet_01v8[vgs] $&@m.xdut.xmdc.msky130_fd_pr__pfet_01v8[vds] $&@m.xdut.xmdc.msky130_fd_pr__pfet_01v8[vdsat]
 echo device xmdn $&@m.xdut.xmdn.msky130_fd_pr__nfet_01v8[id] $&@m.xdut.xmdn.msky130_fd_pr__nfet_01v8[vgs] $&@m.xdut.xmdn.msky130_fd_pr__nfet_01v8[vds] $&@m.xdut.xmdn.msky130_fd_pr__nfet_01v8[vdsat]
-echo device xsnu $&@m.xdut.xsnu.msky130_fd_pr__nfet_01v8[id] $&@m.xdut.xsnu.msky130_fd_pr__nfet_01v8[vgs] $&@m.xdut.xsnu.msky130_fd_pr__nfet_01v8[vds] $&@m.xdut.xsnu.msky130_fd_pr__nfet_01v8[vdsat]
-echo device xspu $&@m.xdut.xspu.msky130_fd_pr__pfet_01v8[id] $&@m.xdut.xspu.msky130_fd_pr__pfet_01v8[vgs] $&@m.xdut.xspu.msky130_fd_pr__pfet_01v8[vds] $&@m.xdut.xspu.msky130_fd_pr__pfet_01v8[vdsat]
+echo device xsnu $&@m.xdut.xsnu.msky130_fd_pr__nfet_01v8_lvt[id] $&@m.xdut.xsnu.msky130_fd_pr__nfet_01v8_lvt[vgs] $&@m.xdut.xsnu.msky130_fd_pr__nfet_01v8_lvt[vds] $&@m.xdut.xsnu.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo device xspu $&@m.xdut.xspu.msky130_fd_pr__pfet_01v8_lvt[id] $&@m.xdut.xspu.msky130_fd_pr__pfet_01v8_lvt[vgs] $&@m.xdut.xspu.msky130_fd_pr__pfet_01v8_lvt[vds] $&@m.xdut.xspu.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .endc
 
 .end

@@ -17,14 +17,19 @@ XCON sumn outp sky130_fd_pr__cap_mim_m3_1 w=30.25 l=30.25 m=16
 
 * DAC REFERENCE
 * The loop holds rs at vcm, so 36 units carry I_r = vcm/(18 R_in) and the DAC,
-* ten times that, gives I_fb*R_in = vcm*10/18 = 0.5 V.
-XMOT otail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1
+* ten times that, gives I_fb*R_in = vcm*10/18 = 0.5 V. XCM splits the poles at og
+* and pd, and the OTA runs on 0.31 uA so that the loop crosses unity at about
+* 0.25 MHz, below the pole at rs. A shunt capacitor at og with a 2.5 uA tail left
+* the loop crossing at 5 MHz with negative margin, and it oscillated at every
+* corner. XMR is eight units wide to stay in saturation at ss and -40 C, where pd
+* sits at 0.09 V.
+XMOT otail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=1
 XMOA od vcm otail vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1
 XMOB og rs otail vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1
 XMOC od od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=1
 XMOD og od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=1
-XCOG og vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XMR pd og vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1
+XMR pd og vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8
+XCM og pd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
 XRPD1 vdd rpd1 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPD2 rpd1 rpd2 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPD3 rpd2 rpd3 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
@@ -132,20 +137,27 @@ XRFN nd dacn vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRDP vdd dps vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XMDP dpc dacp dps vdd sky130_fd_pr__pfet_01v8 w=10 l=5 m=80
 XMDC dpd dacp dpc vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=20
-XSPU dpd upb sumn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-XSPD dpd dnb sump vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-XSPZ dpd rzb vcm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+
+* SOURCE SWITCHES
+* Low-Vt, because a regular-Vt switch with its n-well on vdd has |V_th| above vcm at
+* ss and -40 C, so it saturates and takes the cascode's V_sd.
+XSPU dpd upb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XSPD dpd dnb sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XSPZ dpd rzb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 
 * NMOS SINK
-* The switches are wide, so the one that is on stays in triode at slow_hot. Near
-* saturation its source follows its gate, which the drive ties to vdd, and the
-* capacitance of dnd turns that ripple into current into the summing node.
+* The switches are low-Vt. In saturation a switch's source follows its gate, which
+* the drive ties to vdd, and the capacitance of dnd turns that ripple into current
+* into the summing node. A regular-Vt switch saturates wherever its threshold with
+* body effect passes vdd - vcm (0.72 V at 1.62 V), whatever its width. The width
+* balances the two ends: a wider switch sits deeper in triode at ss and -40 C, and
+* a narrower one puts less capacitance on dnd at the other corners.
 XRDN1 dns rdn1 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRDN2 rdn1 vss vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XMDN dnd dacn dns vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=40
-XSNU sump up dnd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 m=12
-XSND sumn dn dnd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 m=12
-XSNZ vcm rz dnd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 m=12
+XSNU sump up dnd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=16
+XSND sumn dn dnd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=16
+XSNZ vcm rz dnd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=16
 
 * SWITCH DRIVERS
 * The source switches are PMOS, so they take the inverted drives.

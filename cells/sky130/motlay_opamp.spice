@@ -24,9 +24,12 @@ XM4C b cmc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=6
 * capacitor above about 1.3 MHz and sits at the b7 bias below it, so a DAC pulse
 * turns one device up as the other turns down and neither output stage starves.
 * The first-stage nodes follow vdd, and the current that a larger capacitor
-* draws from them costs PSRR.
-XM6P outp a vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=16
-XM6N outn b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=16
+* draws from them costs PSRR. The PMOS devices are short and wide, so their V_sg
+* leaves the input pair some V_ds at ss, -40 C and 1.62 V. With a static DAC
+* current the two devices carry unequal currents, and the pair's unequal g_ds there
+* turned supply ripple into a differential output.
+XM6P outp a vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=24
+XM6N outn b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=24
 XM7P outp g7p vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16
 XM7N outn g7n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16
 XCAP a g7p sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=4

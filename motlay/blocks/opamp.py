@@ -61,7 +61,7 @@ def parts(kit: Kit) -> dict[str, Part]:
     # INPUT PAIR AND SECOND STAGE
     add(pair(kit, "opamp_pair_in", "nfet", "crossquad", w=10000, l=1000, fingers=25, dummies=1),
         {"da": "a", "db": "b", "ga": "inp", "gb": "inn", "s": "tail"})
-    add(pair(kit, "opamp_pair_out", "pfet", "abba", w=10000, l=500, fingers=8, dummies=1),
+    add(pair(kit, "opamp_pair_out", "pfet", "abba", w=10000, l=250, fingers=12, dummies=1),
         {"da": "outp", "db": "outn", "ga": "a", "gb": "b", "s": "vdd"})
 
     # BIAS BANKS

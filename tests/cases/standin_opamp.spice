@@ -1,6 +1,6 @@
 * Stand-in two-stage op-amp of ideal elements, for the loop arithmetic of benches/loop.sp
 .subckt motlay_opamp vdd vss inp inn outp outn vcm ibias
-+ params: gm1=0.2m r1=5meg c1=50p gm2=1m r2=10k c2=0.5p gmc=1m rcm=1meg ccm=10p
++ params: gm1=0.2m r1=5meg c1=50p gm2=1m r2=10k c2=0.5p gmc=1m rcm=1meg ccm=10p r3=1 c3=1e-18
 
 * FIRST STAGE
 G1P vss a inp inn {gm1/2}
@@ -10,10 +10,17 @@ R1N b vss {r1}
 C1P a vss {c1}
 C1N b vss {c1}
 
+* THIRD POLE
+* Far out of band unless a case sets r3 and c3, for a phase that falls through -180 degrees.
+R3P a a3 {r3}
+R3N b b3 {r3}
+C3P a3 vss {c3}
+C3N b3 vss {c3}
+
 * SECOND STAGE
 * The output resistance is finite, so the probe must inject both a voltage and a current.
-G2P vss outp a vss {gm2}
-G2N vss outn b vss {gm2}
+G2P vss outp a3 vss {gm2}
+G2N vss outn b3 vss {gm2}
 R2P outp vss {r2}
 R2N outn vss {r2}
 C2P outp vss {c2}

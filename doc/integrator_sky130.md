@@ -19,7 +19,9 @@ current source, and the other half takes its gate from the common-mode
 feedback. The two halves carry the same current when the output common mode
 equals vcm, so the tail and the fixed halves must change together.
 
-Each second stage is a PMOS common-source device with an NMOS sink. The sink's
+Each second stage is a PMOS common-source device (10/0.25 um, 24 fingers) with
+an NMOS sink. The PMOS device is short and wide, so its V_sg leaves the input
+pair 0.23 V of V_ds above V_dsat at ss, -40 C and 1.62 V (see "Corner crossings"). The sink's
 gate sits at the b7 bias through a 0.35 x 400 um res_high_po resistor (eight
 50 um segments in series) and takes the first-stage node through 64 um^2 of
 MiM capacitor (four 4 x 4 um units), so above about
@@ -68,7 +70,7 @@ operation its pull-down devices carry no current.
 | XMT | nfet | 4/4 | 24 | 29.5 uA | tail |
 | XM3, XM4 | pfet | 5/10 | 6 | 7.4 uA | fixed half-loads |
 | XM3C, XM4C | pfet | 2/4 | 6 | 7.3 uA | feedback half-loads |
-| XM6P, XM6N | pfet | 10/0.5 | 16 | 79.7 uA at rest | second stages |
+| XM6P, XM6N | pfet | 10/0.25 | 24 | 79.7 uA at rest | second stages |
 | XM7P, XM7N | nfet | 1/1 | 16 | 79.7 uA at rest | class-AB sinks |
 | XCAP, XCAN | cap_mim_m3_1 | 4/4 | 4 | | sink coupling |
 | XRBP1-8, XRBN1-8 | res_high_po | 0.35/50 | 8 in series | | sink bias resistors |
@@ -97,8 +99,12 @@ the same unit, so I_fb*R_in follows the resistor corner.
 
 The DAC reference is a fixed voltage across a resistor matched to R_in. A
 small OTA holds node rs at vcm, so 36 units carry I_r = vcm/(18 R_in). The
-PMOS reference mirror (XMPD, XMPA, XMPB, each with ten units of degeneration)
-gives I_r to rs and to the NMOS reference diode (XMND, 20 units). The DAC
+OTA drives the PMOS diode XMPD through XMR, and the PMOS reference mirror
+(XMPD, XMPA, XMPB, each with ten units of degeneration) gives I_r to rs and to
+the NMOS reference diode (XMND, 20 units). A 3.2 pF Miller capacitor (XCM)
+from the OTA output og to the gate line pd splits the loop's poles, and the OTA
+runs on 0.31 uA, so the loop crosses unity at 0.16 to 0.40 MHz with 74 to 79
+degrees of margin over the nine corners (see "Corner crossings"). The DAC
 devices are ten times the reference devices, so I_fb = 10 I_r and
 I_fb*R_in = 0.5 V. The gate lines reach the DAC devices through res_high_po
 filters (0.35 x 200 um), and dacp and dacn are ports for the external 1 uF
@@ -115,28 +121,31 @@ The PMOS switches take inverted drives from three small inverters in the cell.
 The switch drives are logic levels on vdd, so the gate of the sink switch that
 is on carries the supply ripple. Near saturation its source follows the gate,
 and the capacitance of the sink's drain node turns that into current into the
-summing node. The sink switches are therefore twelve fingers of 16/0.15 um,
-which keeps the switch in triode at slow_hot. At slow_cold it is still in
-saturation (table below), and PSRR there reads 37.1 dB
-(benches/review/dc_figures.sp), which no row holds.
+summing node. Every switch is low-Vt. A regular-Vt NMOS switch saturates
+wherever its threshold with body effect is above vdd - vcm, and a regular-Vt
+PMOS switch wherever its threshold is above vcm, which both are at ss, -40 C
+and 1.62 V whatever their width. The sink switches are sixteen fingers of
+16/0.15 um. A wider switch sits deeper in triode at the slow and cold
+crossing, and a narrower one puts less capacitance on the sink's drain at the
+other corners.
 
 | device | type | W/L (um) | fingers | function |
 |---|---|---|---|---|
 | XRIP1/2, XRIN1/2 | res_high_po | 1.41/24.85 | 2 in series | R_in |
 | XCOP, XCON | cap_mim_m3_1 | 30.25/30.25 | 16 | C_o |
-| XMOT, XMOA, XMOB | nfet | 8/4, 4/4, 4/4 | 1 | reference OTA |
+| XMOT, XMOA, XMOB | nfet | 1/4, 4/4, 4/4 | 1 | reference OTA |
 | XMOC, XMOD | pfet | 4/4 | 1 | OTA load |
-| XCOG | cap_mim_m3_1 | 20/20 | 1 | OTA compensation |
-| XMR | nfet | 4/4 | 1 | OTA output device |
+| XCM | cap_mim_m3_1 | 20/20 | 4 | Miller capacitor, og to pd |
+| XMR | nfet | 4/4 | 8 | OTA output device |
 | XMPD, XMPA, XMPB | pfet | 10/5 | 8 | reference mirror, 10 units each |
 | XRREF1 to 36 | res_high_po | 1.41/24.85 | 36 in series | reference resistor |
 | XMND | nfet | 10/10 | 4 | NMOS reference diode, 20 units |
 | XRFP, XRFN | res_high_po | 0.35/200 | 1 | gate-line filters |
 | XMDP | pfet | 10/5 | 80 | DAC source, 1 unit |
 | XMDC | pfet | 10/0.25 | 20 | source cascode |
-| XSPU, XSPD, XSPZ | pfet | 8/0.15 | 1 | source switches |
+| XSPU, XSPD, XSPZ | pfet_01v8_lvt | 8/0.35 | 1 | source switches |
 | XMDN | nfet | 10/10 | 40 | DAC sink, 2 units |
-| XSNU, XSND, XSNZ | nfet | 16/0.15 | 12 | sink switches |
+| XSNU, XSND, XSNZ | nfet_01v8_lvt | 16/0.15 | 16 | sink switches |
 
 ## Changes to the plan
 
@@ -160,6 +169,9 @@ supply near the class-A figure, not at the 155 uA that the plan expects (P8).
   phase_margin_deg is the lower of the two margins (second review, case 3).
 - The output stage is class AB, with capacitively coupled NMOS sinks.
 - vcm is a fixed 0.9 V port on sky130, as in the plan.
+- The steering switches are low-Vt devices (pfet_01v8_lvt, nfet_01v8_lvt), so
+  that the one that is on stays in triode at ss, -40 C and 1.62 V. The layout
+  generators need the low-Vt implant for them.
 - The router runs on met3 and met4, not met1 and met2. A third fresh reviewer
   saw this change alone, and the findings are P13 to P20 of the design review
   table. Wires over resistors (P13) and mirror-image pins (P15) are open.
@@ -176,7 +188,7 @@ on vss and each PMOS device in an n-well ring on vdd.
 | part | primitive | devices |
 |---|---|---|
 | opamp_pair_in | pair, cross-quad, nfet 10/1, 25 fingers a unit | XM1, XM2 |
-| opamp_pair_out | pair, ABBA, pfet 10/0.5, 8 fingers a unit | XM6P, XM6N |
+| opamp_pair_out | pair, ABBA, pfet 10/0.25, 12 fingers a unit | XM6P, XM6N |
 | opamp_bank_nfet_bias | bank, nfet 4/4, two rows | XMB0, XMBP, XMT, XMCT |
 | opamp_bank_pfet_bias | bank, pfet 5/10, two rows | XMPB, XM3, XM4, XMP7 |
 | opamp_bank_pfet_cmfb | bank, pfet 2/4 | XMCD, XMCR, XM3C, XM4C |
@@ -243,23 +255,33 @@ that has another net's stub one node away.
 ### Loop rows after extraction
 
 The extracted column is the whole `signoff run signoff/integrator_sky130.toml`
-of 2026-12-23 on the op-amp layout with parasitics "rc" (run C). The schematic
-column is `signoff sim signoff/integrator_sky130.toml loop --schematic` of the
-same day on the revised schematic, the CI schematic check (run D). The 30
-samples are at tt, and their column gives the worst sample.
+of 2026-12-23 after the crossing mends, on the op-amp layout with parasitics
+"rc" (run E). The schematic column is `signoff sim
+signoff/integrator_sky130.toml loop --schematic --samples 0` of the same day
+on the same schematic (run F). The 30 samples are at tt, and their column
+gives the worst sample. Run C, before the crossing mends, read 15.44, 10.63
+and 21.08 MHz and 68.5, 74.9 and 59.6 degrees after extraction.
 
 | row | limit | view | tt | slow_hot | fast_cold | 30 samples |
 |---|---|---|---|---|---|---|
-| dc_gain_db | >= 60 dB | schematic | 67.5 | 64.4 | 69.6 | 66.9 |
-| | | extracted | 67.4 | 64.4 | 69.5 | 67.1 |
-| ugbw_mhz | >= 10 MHz | schematic | 16.86 | 11.45 | 23.41 | 15.94 |
-| | | extracted | 15.44 | 10.63 | 21.08 | 15.12 |
-| phase_margin_deg | >= 55 deg | schematic | 74.9 | 79.2 | 66.0 | 73.1 |
-| | | extracted | 68.5 | 74.9 | 59.6 | 67.4 |
+| dc_gain_db | >= 60 dB | schematic | 65.6 | 64.0 | 66.7 | not run |
+| | | extracted | 65.6 | 63.9 | 66.6 | 65.2 |
+| ugbw_mhz | >= 10 MHz | schematic | 16.57 | 11.37 | 22.82 | not run |
+| | | extracted | 15.15 | 10.56 | 20.51 | 14.64 |
+| phase_margin_deg | >= 55 deg | schematic | 75.5 | 79.7 | 68.3 | not run |
+| | | extracted | 70.4 | 75.2 | 62.0 | 69.3 |
+| gain_margin_db (no row) | | schematic | 6.4 | 6.7 | 6.0 | not run |
+| | | extracted | 7.7 | 8.2 | 6.9 | not run |
 
 The phase margin is the lower of the differential and common-mode margins.
-On the extracted op-amp the common-mode margin is 70.1, 74.9 and 65.6 degrees
-at the three corners and the differential one 68.5, 76.7 and 59.6 degrees.
+On the extracted op-amp the common-mode margin is 70.4, 75.2 and 66.0 degrees
+at the three corners and the differential one 70.6, 78.8 and 62.0 degrees.
+The gain margin is that of the differential loop where its phase falls through
+-180 degrees (at 57, 50 and 65 MHz extracted). Against
+benches/review/gain_margin.sp, which reads it on 40 points a decade, the loop
+bench's figure on the schematic agreed within 0.1 dB at tt (6.36 and 6.4 dB on
+the schematic before the mends), and tests/test_loop_integrator.py holds it to
+an analytic three-pole loop within 0.6 dB.
 Wiring adds about 0.4 pF to each first-stage node (a, b), 0.33 pF to each
 output and 0.2 pF to each input, summed over the capacitors of the extracted
 netlist at slow_hot, so the extracted op-amp loses 7 % of its bandwidth at
@@ -285,54 +307,56 @@ minutes a run on eight busy cores against about one minute with them.
 
 ### Faults
 
-The halved_tail and no_compensation_cap faults of signoff/integrator_sky130.toml are caught in run C. All four faults, the two ring faults among them, are caught in `signoff run signoff/integrator_sky130.toml --only faults` of 2026-12-23 after the ring check was mended, with the same figures for the first two.
+Every fault of signoff/integrator_sky130.toml is caught in run E, after the crossing mends, with the figures below. The halved_tail and no_compensation_cap faults were caught in run C as well. All four faults, the two ring faults among them, are caught in `signoff run signoff/integrator_sky130.toml --only faults` of 2026-12-23 after the ring check was mended, with the same figures for the first two.
 
 | fault | patch | caught by |
 |---|---|---|
-| halved_tail | 12 tail units in place of 24, in the generator and the schematic | spec:ugbw_mhz, 4.97 MHz at slow_hot, two of three corners below 10 MHz |
-| no_compensation_cap | the Miller capacitor array left out of the layout | spec:phase_margin_deg, -44.2 degrees at fast_cold, all three corners |
+| halved_tail | 12 tail units in place of 24, in the generator and the schematic | spec:ugbw_mhz, 4.91 MHz at slow_hot, two of three corners below 10 MHz |
+| no_compensation_cap | the Miller capacitor array left out of the layout | spec:phase_margin_deg, -43.6 degrees at fast_cold, all three corners |
 | ring_gap | the right side of the ring of opamp_pair_cm left out, the block ring closed | motlay check ring on the op-amp (open substrate ring) |
 | ring_gap_block | the right side of the block ring left out, every part's ring closed | motlay check ring on the op-amp (no closed ring encloses the whole block) |
 
-With the halved tail the extracted op-amp reads 7.33, 4.97 and 10.32 MHz at
-tt, slow_hot and fast_cold, so the fault fails the row at the two corners
+With the halved tail the extracted op-amp reads 4.91 MHz at slow_hot and
+10.03 MHz at fast_cold in run E, so the fault fails the row at the two corners
 where the intact design passes with the least to spare.
 
 ## Operating points
 
-The operating points below come from benches/review/r1_operating_points.sp
-with the DAC held in the up state and the inductor feedback of the
-integrator bench (`benches/review/run benches/review/r1_operating_points.sp
-CORNER`, run on 2026-12-23 on the revised schematic). slow_cold is ss, -40 C, 1.62 V with the
-passives high. The margin is |V_ds| - |V_dsat|, and a negative margin is a
-device in triode.
+The operating points come from benches/review/r1_operating_points.sp with
+the DAC held in the up state and the inductor feedback of the integrator bench
+(`benches/review/run benches/review/r1_operating_points.sp CORNER`, run on
+2026-12-23 on the schematic after the crossing mends, and before them on
+0a88ce1). The margin is |V_ds| - |V_dsat|, and a negative margin is a device
+in triode. The switches are meant to be in triode, and every other device
+listed must stay in saturation. The corner names are those of "Corner
+crossings" below. The rows that are not shown keep at least 100 mV at every
+corner, except XMCT (57 mV at ss and -40 C). The start-up pull-downs carry no
+current at any corner.
 
-| device | slow_cold | tt | slow_hot | fast_cold |
-|---|---|---|---|---|
-| XM1 (pair) | 168 mV | 418 mV | 310 mV | 551 mV |
-| XM2 (pair) | 112 mV | 344 mV | 237 mV | 476 mV |
-| XMT (tail) | 210 mV | 256 mV | 293 mV | 236 mV |
-| XM3 (fixed half-load) | 919 mV | 740 mV | 547 mV | 871 mV |
-| XM6P (second stage) | 649 mV | 822 mV | 619 mV | 1020 mV |
-| XM7P (class-AB sink) | 746 mV | 712 mV | 663 mV | 748 mV |
-| XMCT (CMFB tail) | 57 mV | 85 mV | 75 mV | 92 mV |
-| XM8 (CMFB pair) | 38 mV | 243 mV | 110 mV | 401 mV |
-| XMR (reference OTA output) | -36 mV | 224 mV | 169 mV | 326 mV |
-| XMPB (reference mirror) | 35 mV | 242 mV | 98 mV | 398 mV |
-| XMDP (DAC source) | 67 mV | 106 mV | 107 mV | 109 mV |
-| XMDC (source cascode) | 2 mV | 231 mV | 87 mV | 367 mV |
-| XMDN (DAC sink) | 254 mV | 302 mV | 272 mV | 317 mV |
-| XSNU (on sink switch) | 43 mV | -89 mV | -56 mV | -116 mV |
-| XSPU (on source switch) | 117 mV | -27 mV | -163 mV | 58 mV |
+| device | tt | slow_hot | fast_cold | slow_cold_high | slow_cold_low | fast_hot_low_low | fast_hot_low_high | slow_hot_low | fast_cold_high |
+|---|---|---|---|---|---|---|---|---|---|
+| XM2 (pair) | 506 | 413 | 635 | 232 | 227 | 447 | 455 | 405 | 641 |
+| XM2 before | 344 | 237 | 476 | 112 | 106 | 240 | 248 | 229 | 482 |
+| XM8 (CMFB pair) | 242 | 109 | 401 | **38** | **38** | 109 | 109 | 109 | 401 |
+| XMOB (reference OTA) | 223 | 96 | 307 | 354 | 368 | 59 | **41** | 115 | 295 |
+| XMR (reference OTA output) | 318 | 279 | 408 | 45 | **23** | 272 | 303 | 247 | 429 |
+| XMR before | 224 | 169 | 326 | **-36** | **-86** | 147 | 197 | 119 | 358 |
+| XMPB (reference mirror) | 241 | 95 | 396 | **33** | **12** | 97 | 126 | 65 | 419 |
+| XMDP (DAC source) | 109 | 108 | 114 | 76 | 68 | 131 | 141 | 98 | 123 |
+| XMDC (source cascode) | 313 | 106 | 512 | 174 | 147 | 72 | 91 | 82 | 531 |
+| XMDC before | 231 | 87 | 367 | **2** | **-22** | 70 | 89 | 61 | 391 |
+| XSNU (on sink switch) | -181 | -115 | -184 | -28 | -25 | -176 | -176 | -115 | -184 |
+| XSNU before | -89 | -56 | -116 | **43** | **51** | -72 | -73 | -53 | -116 |
+| XSPU (on source switch) | -346 | -448 | -298 | -172 | -168 | -604 | -607 | -445 | -302 |
+| XSPU before | -27 | -163 | **58** | **117** | **118** | -249 | -251 | -162 | **56** |
 
-The slow and cold crossing is the tight point (R1 of the design review). dacp
-sits at 0.105 V there, so the reference OTA's output device XMR is just in
-triode and the source cascode XMDC is at the edge. The DAC still delivers
-37.7 uA against 41.5 uA at tt, and I_fb*R_in is 1.1 % off vfs
-(benches/review/dc_figures.sp at slow_cold), because the reference loop sets
-the current and not the device margins. The CMFB pair
-keeps 38 mV. The switches are meant to be in triode. The start-up pull-downs
-carry no current at any corner.
+Margins in mV. Bold marks a device out of its region or within 50 mV of it.
+At ss and -40 C the gate line pd sits at 0.09 V, because the 10/5 um PMOS
+devices of the reference and the DAC source have a threshold of 1.23 V there.
+That leaves XMPB and the reference OTA's output device at the edge. The CMFB
+pair keeps 38 mV. The rows that these devices bear on hold at that crossing
+(fs_error_pct 1.3 %, cm_error_mv 32 mV), so they are left as they are
+(design review R19).
 
 ## Noise
 
@@ -361,37 +385,42 @@ appear, because each stays below 0.2 % of the total. At 100 kHz, above the flick
 corners, R_t reads 66.2 kOhm by .noise against 57.2 kOhm from the
 operating-point formula at tt (15.7 %).
 
+The table is from the schematic before the crossing mends, and the deck was
+not run again after them. The integrator bench reads 7.49 uVrms at slow_hot
+after the mends (run E) against 7.50 uVrms before.
+
 ## Figures
 
-Every row of the specification, from run C, the whole `signoff run
-signoff/integrator_sky130.toml` of 2026-12-23 with the op-amp layout and its
-30 samples at tt. The loop rows are on the extracted op-amp, and every other
-row is on the schematic of the integrator with the revised op-amp schematic
-inside. Run A is the same command on the Step 2 schematic, before the layout.
-Run B is `signoff sim signoff/integrator_sky130.toml integrator --corner C` on
-the Step 2 schematic for C = slow_hot and fast_cold, each with 30 samples at
-its own corner, which no row asks for.
+Every row of the specification, from run E, the whole `signoff run
+signoff/integrator_sky130.toml` of 2026-12-23 after the crossing mends, with
+the op-amp layout and its 30 samples at tt. The loop rows are on the
+extracted op-amp, and every other row is on the schematic of the integrator
+with the op-amp schematic inside. Run C is the same command before the
+crossing mends, and run A on the Step 2 schematic, before the layout. Run B is
+`signoff sim signoff/integrator_sky130.toml integrator --corner C` on the
+Step 2 schematic for C = slow_hot and fast_cold, each with 30 samples at its
+own corner, which no row asks for.
 
-| row | limit | tt | slow_hot | fast_cold | 30 samples at tt |
-|---|---|---|---|---|---|
-| noise_uvrms | <= 8 uVrms | 6.20 | 7.50 | 5.29 | 6.22 |
-| dc_gain_db (extracted) | >= 60 dB | 67.4 | 64.4 | 69.5 | 67.1 |
-| ugbw_mhz (extracted) | >= 10 MHz | 15.44 | 10.63 | 21.08 | 15.12 |
-| phase_margin_deg (extracted, lower of DM and CM) | >= 55 deg | 68.5 | 74.9 | 59.6 | 67.4 |
-| supply_ua | <= 300 uA | 275 | 266 | 287 | 291 |
-| psrr_db | >= 50 dB | 59.4 | 54.5 | 59.4 | 58.2 |
-| rt_error_pct | <= 20 % | 15.7 | | | |
-| jitter_error_pct | <= 15 % | 1.11 | | | |
-| hd3_dbc (stretch) | <= -70 dBc | | | -110.9 (worst) | |
-| tau_error_pct (stretch) | <= 10 % | 2.4 | **37.6** | **24.3** | 2.7 |
-| cm_error_mv | <= 50 mV | 20.2 | 18.2 | 28.0 | 39.7 |
-| fs_error_pct | <= 5 % | 0.39 | 0.50 | 0.39 | 1.66 |
+| row | limit | tt | slow_hot | fast_cold | 30 samples at tt | run C, worst |
+|---|---|---|---|---|---|---|
+| noise_uvrms | <= 8 uVrms | 6.19 | 7.49 | 5.28 | 6.22 | 7.50 |
+| dc_gain_db (extracted) | >= 60 dB | 65.6 | 63.9 | 66.6 | 65.2 | 64.4 |
+| ugbw_mhz (extracted) | >= 10 MHz | 15.15 | 10.56 | 20.51 | 14.64 | 10.63 |
+| phase_margin_deg (extracted, lower of DM and CM) | >= 55 deg | 70.4 | 75.2 | 62.0 | 69.3 | 59.6 |
+| supply_ua | <= 300 uA | 272.7 | 264.1 | 283.9 | 288.3 | 290.9 |
+| psrr_db | >= 50 dB | 54.9 | 56.4 | 55.8 | 54.1 | 54.5 |
+| rt_error_pct | <= 20 % | 15.7 | | | | 15.7 |
+| jitter_error_pct | <= 15 % | 0.42 | | | | 1.11 |
+| hd3_dbc (stretch) | <= -70 dBc | -112.0 | -114.1 | -109.8 | | -110.9 |
+| tau_error_pct (stretch) | <= 10 % | 2.5 | **37.8** | **24.2** | 2.8 | 37.6 |
+| cm_error_mv | <= 50 mV | 22.8 | 21.3 | 30.4 | 39.9 | 39.7 |
+| fs_error_pct | <= 5 % | 0.20 | 0.20 | 0.24 | 1.24 | 1.66 |
 
 The 30-sample column of a row without a sample row of its own comes from the
-same samples. Every binding row is met
-at the three corners and over the 30 samples. The untrimmed time constant
-(stretch) is off by the spread of res_high_po and the MiM capacitor, and needs
-a trim.
+same samples. Every binding row is met at the three corners and over the 30
+samples. The untrimmed time constant (stretch) is off by the spread of
+res_high_po and the MiM capacitor, and is out of reach without a trim (see
+"Untrimmed time constant").
 
 On the Step 2 schematic (run A) the common-mode margin was 73.8, 78.1 and 69.9 degrees at the three corners,
 with the common-mode loop crossing at 2.4, 1.7 and 3.1 MHz. The gain margin of
@@ -399,10 +428,10 @@ the differential loop was 8.7, 9.4 and 7.8 dB on the Step 2 schematic, and is
 6.4, 6.9 and 5.8 dB on the revised schematic with the longer nulling resistor,
 with the phase crossing 180 degrees at 79, 69 and 89 MHz
 (benches/review/gain_margin.sp through benches/review/run, both 2026-12-23, at
-tt, slow_hot and fast_cold). No row holds the gain margin, and it was not
-measured on the extracted op-amp. The output offsets from vcm over the 30
-samples at tt are -7.8 to 15.9 mV, and the op-amp's own offset in the loop
-bench is -6.1 to 5.6 mV.
+tt, slow_hot and fast_cold). No row holds the gain margin. The loop bench
+prints it, and after the crossing mends it reads 7.7, 8.2 and 6.9 dB on the
+extracted op-amp (run E). The output offsets from vcm over the 30 samples at
+tt are -13.3 to 19.8 mV in run E (-7.8 to 15.9 mV in run C).
 
 Over 30 samples at their own corner (run B), which no row asks for, the
 integrator bench reads the following. The supply of the one sample with the
@@ -447,6 +476,221 @@ of similar size there. With the cells as they are, the quiet drives of
 benches/review/psrr_drives.sp read 59.0, 54.0 and 60.6 dB against 59.4, 54.1
 and 59.5 dB with the drives on vdd (tt, slow_hot, fast_cold, run on
 2026-12-23), so the sink switch no longer sets PSRR.
+
+## Corner crossings
+
+The specification's ranges (ss or ff, 1.62 to 1.98 V, -40 to 125 C, passives
+low or high) allow six crossings beyond its three corners. They are the
+[[corner]] entries of signoff/crossings_sky130.toml, which includes the locked
+limits, and of signoff/crossings_primitives_sky130.toml for the grid.
+
+| crossing | process | temperature | supply | passives |
+|---|---|---|---|---|
+| slow_cold_high | ss | -40 C | 1.62 V | high |
+| slow_cold_low | ss | -40 C | 1.62 V | low |
+| fast_hot_low_low | ff | 125 C | 1.62 V | low |
+| fast_hot_low_high | ff | 125 C | 1.62 V | high |
+| slow_hot_low | ss | 125 C | 1.62 V | low |
+| fast_cold_high | ff | -40 C | 1.98 V | high |
+
+`benches/review/crossings` runs each block's shortest bench at all six, one
+`signoff sim CONFIG BENCH --corner ... --samples 0` a block: the loop bench on
+the op-amp's schematic and on its extracted layout, the integrator bench on
+the schematic, and the mirror, pair, resistor and capacitor benches on the
+extracted grid. Run G is that script on 0a88ce1 with the gain-margin print of
+the loop bench, before any mend. Run H is the same script after the mends
+(2026-12-23). The three corners beside them are run C (before) and run E
+(after). A crossing costs no sample run.
+
+### Integrator
+
+| row | limit | run | tt | slow_hot | fast_cold | slow_cold_high | slow_cold_low | fast_hot_low_low | fast_hot_low_high | slow_hot_low | fast_cold_high |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| noise_uvrms | <= 8 | C, G | 6.20 | 7.50 | 5.29 | 5.67 | 5.29 | 7.00 | 7.54 | 6.97 | 5.68 |
+| | | E, H | 6.19 | 7.49 | 5.28 | 5.68 | 5.30 | 6.99 | 7.53 | 6.97 | 5.67 |
+| supply_ua | <= 300 | C, G | 275 | 266 | 287 | 264.1 | 281.0 | 282.1 | 267.6 | 281.3 | 271.0 |
+| | | E, H | 272.7 | 264.1 | 283.9 | 262.0 | 278.7 | 280.4 | 265.3 | 279.4 | 267.7 |
+| psrr_db | >= 50 | C, G | 59.4 | 54.5 | 59.4 | **37.2** | **33.1** | 54.9 | 58.8 | 50.9 | 56.6 |
+| | | E, H | 54.9 | 56.4 | 55.8 | 53.7 | 51.2 | 57.2 | 54.4 | 57.9 | 52.8 |
+| cm_error_mv | <= 50 | C, G | 20.2 | 18.2 | 28.0 | 21.8 | 30.4 | 27.5 | 16.2 | 31.7 | 18.7 |
+| | | E, H | 22.8 | 21.3 | 30.4 | 23.4 | 31.9 | 27.9 | 22.7 | 31.9 | 30.8 |
+| fs_error_pct | <= 5 | C, G | 0.39 | 0.50 | 0.39 | 1.15 | 1.56 | 0.46 | 0.38 | 0.64 | 0.38 |
+| | | E, H | 0.20 | 0.20 | 0.24 | 0.92 | 1.33 | 0.11 | 0.16 | 0.35 | 0.22 |
+| rt_error_pct (tt only) | <= 20 | C, G | 15.7 | | | 12.5 | 15.1 | 20.2 | 17.3 | 20.3 | 12.8 |
+| | | E, H | 15.7 | | | 12.8 | 15.6 | 20.4 | 17.4 | 20.5 | 12.8 |
+| tau_error_pct (stretch) | <= 10 | C, G | 2.4 | 37.6 | 24.3 | 25.5 | 25.4 | 16.8 | 39.8 | 18.1 | 27.4 |
+| | | E, H | 2.5 | 37.8 | 24.2 | 25.6 | 25.4 | 16.7 | 40.0 | 18.0 | 27.5 |
+
+Bold marks a miss of a binding row. rt_error_pct is a row at tt only (a check
+of the noise model), so its figures at the crossings judge nothing, and the
+20.4 and 20.5 % at the hot crossings with low passives stand as a finding
+(design review R21). The samples are not run at the crossings.
+
+### Op-amp loop
+
+| figure | view | run | slow_cold_high | slow_cold_low | fast_hot_low_low | fast_hot_low_high | slow_hot_low | fast_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| dc_gain_db | schematic | G | 65.1 | 64.8 | 64.2 | 64.5 | 64.1 | 70.0 |
+| | | H | 65.7 | 65.5 | 62.4 | 62.6 | 63.7 | 66.9 |
+| | extracted | G | 65.0 | 64.6 | 64.1 | 64.4 | 64.0 | 69.9 |
+| | | H | 65.7 | 65.4 | 62.3 | 62.5 | 63.6 | 66.9 |
+| ugbw_mhz | schematic | G | 23.00 | 22.30 | 13.54 | 11.74 | 13.25 | 25.10 |
+| | | H | 23.12 | 22.52 | 13.22 | 11.39 | 13.21 | 23.71 |
+| | extracted | G | 21.38 | 19.84 | 12.14 | 10.92 | 11.86 | 23.87 |
+| | | H | 21.86 | 20.17 | 11.84 | 10.56 | 11.84 | 22.48 |
+| phase_margin_deg | schematic | G | 79.2 | 62.9 | 67.0 | 78.7 | 66.1 | 77.6 |
+| | | H | 80.7 | 66.6 | 69.2 | 79.3 | 68.3 | 78.0 |
+| | extracted | G | 69.4 | 56.5 | 61.9 | 74.4 | 60.9 | 70.8 |
+| | | H | 73.1 | 60.1 | 64.4 | 74.9 | 63.3 | 73.0 |
+| gain_margin_db (no row) | schematic | G | 3.7 | 6.2 | 8.8 | 6.4 | 9.1 | 3.1 |
+| | | H | 3.4 | 6.1 | 9.0 | 6.4 | 9.1 | 3.2 |
+| | extracted | G | 5.1 | 7.0 | 9.4 | 7.9 | 9.6 | 4.5 |
+| | | H | 4.9 | 7.0 | 9.7 | 8.0 | 9.8 | 4.7 |
+
+Every loop row is met at every crossing. The least margins are the phase
+margin at slow_cold_low and the bandwidth at fast_hot_low_high, and the gain
+margin falls below 5 dB at the two crossings with high passives and -40 C
+(design review R20).
+
+### Primitive grid
+
+The worst figure over the grid's cells, on the extracted netlists
+(`signoff sim signoff/primitives_sky130.toml mirror pair resistor capacitor`
+for the three corners and run G for the crossings, 2026-12-23). No primitive
+changed in this step.
+
+| row | limit | tt | slow_hot | fast_cold | slow_cold_high | slow_cold_low | fast_hot_low_low | fast_hot_low_high | slow_hot_low | fast_cold_high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| mirror_ratio_error_pct | <= 0.5 % | 0.096 | 0.073 | 0.137 | 0.071 | 0.071 | 0.126 | 0.126 | 0.073 | 0.137 |
+| pair_offset_uv | <= 100 uV | 7.67 | 7.81 | 7.55 | 7.72 | 7.72 | 7.80 | 7.80 | 7.81 | 7.55 |
+| resistor_ratio_error_pct | <= 0.2 % | 0.163 | 0.136 | 0.195 | 0.147 | 0.196 | 0.180 | 0.135 | 0.181 | 0.147 |
+| capacitor_ratio_error_pct | <= 0.2 % | 2.3e-7 | 2.6e-7 | 2.1e-7 | 2.6e-7 | 2.1e-7 | 2.1e-7 | 2.6e-7 | 2.1e-7 | 2.6e-7 |
+
+Every row is met. The resistor row's worst cell is resistor_array_wide at
+slow_cold_low (0.1956 %), set by the wiring of its buses as at fast_cold
+(design review R22).
+
+### Mends
+
+Three cases were found and mended on the schematic (design review R17 to
+R19).
+
+- PSRR at ss, -40 C and 1.62 V. Regular-Vt switches saturate there, because
+  the PMOS switch's threshold with body effect (1.05 V) is above vcm and the
+  NMOS switch's (0.91 V) is above vdd - vcm. The on PMOS switch took the
+  cascode's V_sd, and the on NMOS switch's source followed its vdd-driven
+  gate. Low-Vt switches (pfet_01v8_lvt 8/0.35 um, nfet_01v8_lvt 16/0.15 um)
+  took PSRR from 37.2 and 33.1 dB to 44.9 and 42.9 dB. With the supply split
+  in a scratch deck, the op-amp and sink-drive path read 46.3 and 44.0 dB and
+  the DAC and reference path 54.2 and 53.2 dB. In the static up state the two
+  output devices carry unequal currents, node b sits 56 to 80 mV below a, and
+  the input pair keeps 147 mV of V_ds, where its two halves' g_ds differ by a
+  third. The second-stage PMOS at 10/0.25 um with 24 fingers raises a and b,
+  and PSRR read 51.8 and 50.1 dB. Holding the switch drives quiet then gained
+  4 dB, so the sink switch went from 12 to 16 fingers, which gives 53.7 and
+  51.2 dB and costs 4 dB at tt (58.9 to 54.9 dB). The scans of benches/review/psrr_drives.sp
+  on scratch copies read, at the three corners and the two slow and cold
+  crossings, a worst of 49.4 dB with 10 fingers, 50.1 with 12, 50.7 with 14,
+  51.2 with 16, 51.7 with 18 (53.4 at tt) and 50.1 with 24 (at tt).
+- The DAC reference loop oscillated at every corner. Its loop gain
+  (`benches/review/reference_loop CORNER`, which opens the loop at the OTA
+  input that reads rs) read 64.5 dB crossing unity at 5.1 MHz with -54
+  degrees at tt, and in a 40 us transient from the DC point
+  (benches/review/reference_settle.sp) rs swung by 915 mV. The OTA tail now
+  carries 0.31 uA, a Miller capacitor of four 20 x 20 um units joins og and
+  pd in place of the shunt capacitor at og, and XMR has eight units.
+- XMDC and XMR were in triode at slow_cold_low. The low-Vt switches and the
+  wider XMR mend both (see "Operating points").
+
+| reference loop, after the mends | tt | slow_hot | fast_cold | slow_cold_high | slow_cold_low | fast_hot_low_low | fast_hot_low_high | slow_hot_low | fast_cold_high |
+|---|---|---|---|---|---|---|---|---|---|
+| DC loop gain (dB) | 67.0 | 57.3 | 69.6 | 67.9 | 65.9 | 51.4 | 47.0 | 59.3 | 69.6 |
+| unity-gain frequency (MHz) | 0.260 | 0.157 | 0.402 | 0.248 | 0.287 | 0.232 | 0.185 | 0.195 | 0.324 |
+| phase margin (deg) | 76.6 | 78.5 | 74.6 | 76.4 | 77.4 | 77.3 | 76.9 | 78.9 | 73.9 |
+| rs swing in 40 us (mV) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+As a hand check at tt, the loop crosses unity near g_m,OTA A_m / (2 pi C_m),
+with the mirror stage's gain A_m = g_m,eff 216 kOhm and g_m,eff = g_m / (1 +
+(g_m + g_mb) 60 kOhm). The deck's operating point gives g_m,OTA = 2.77 uS,
+g_m = 64.3 uS and g_mb = 15.0 uS, so A_m = 2.41 and, with C_m = 3.2 pF, the
+crossing is 0.33 MHz against 0.26 MHz simulated. tests/test_reference_loop.py
+runs the loop at tt in CI, and requires 45 degrees of our own, which the
+first design (tests/faults/reference_shunt_cap.patch) fails with -54 degrees.
+
+Every mend costs no row at any corner or crossing. The op-amp change was
+built through motlay/blocks/opamp.py and the schematic together, and run E
+signs the op-amp off again after extraction (DRC, LVS, pex, every fault
+caught). The DAC switches are now low-Vt, so Step 6 needs the low-Vt implant
+in the kit table and the generators.
+
+### Held in CI
+
+signoff/integrator_crossings_sky130.toml (named integrator_sky130-crossings)
+holds the integrator's rows at slow_cold_high and slow_cold_low, where PSRR
+was missed, and the loop rows on the extracted op-amp at slow_cold_low and
+fast_hot_low_high, where the phase margin and the bandwidth are least. It
+costs CI two integrator runs, two loop runs and the op-amp's DRC, LVS and
+extraction (see "Time"). Its rows are the specification's, with the same
+limits, and tests/test_crossings.py holds them equal to the locked file and
+its corners equal to those of signoff/crossings_sky130.toml.
+
+### Margin
+
+Four binding rows kept less than a tenth of their limit before this step. The
+attempts below were run on scratch copies of the cells
+(`signoff sim CONFIG loop integrator --schematic --corner tt,slow_hot,fast_cold
+--samples 0`, 2026-12-23), against the schematic after the mends, which reads
+11.37 MHz at slow_hot, 68.3 degrees at fast_cold, 283.9 uA and 7.49 uVrms.
+The extracted op-amp reads about 7 % less bandwidth and 6 degrees less margin
+than its schematic.
+
+| attempt | ugbw_mhz slow_hot | phase_margin_deg fast_cold | supply_ua fast_cold | noise_uvrms slow_hot | cm_error_mv fast_cold | taken |
+|---|---|---|---|---|---|---|
+| second-stage PMOS 10/0.25 um, 24 fingers (the PSRR mend) | 11.37 | 68.3 | 283.9 | 7.49 | 30.4 | yes |
+| class-AB sinks 14 units in place of 16 | 11.00 | 65.8 | 263.9 | 7.50 | 36.7 | no: bandwidth |
+| input pair 120 fingers in place of 100 | 11.21 | 62.1 | 283.9 | 7.31 | 29.8 | no: phase margin |
+| tail 28 units in place of 24 | 13.81 | 66.8 | 297.1 | 7.44 | **79.6** | no: cm_error_mv |
+| tail 32, loads 8 fingers, sinks 14 | 15.18 | 60.8 | 273.6 | 7.37 | 41.3 | no: phase margin |
+| the same with five Miller units | 12.34 | 66.6 | 273.6 | 7.37 | 39.1 | no: phase margin |
+| the same with sinks of 12 units | 11.66 | 66.1 | 253.8 | 7.38 | 48.8 | no: cm_error_mv |
+
+The phase margin reached a tenth with the PSRR mend (62.0 degrees extracted
+at fast_cold against 59.6). The others did not. The supply needs its worst
+sample at 270 uA (288.3 uA now), the noise 7.2 uVrms at slow_hot (7.49) and
+the bandwidth 11 MHz extracted at slow_hot (10.56). The three trade against
+each other through the tail and class-AB currents and the Miller capacitor.
+The best taken figures are those of run E. The tail alone breaks the common
+mode, because the fixed half-loads must follow it. With tail and loads
+scaled, the bandwidth reaches a tenth with five Miller units (about 11.5 MHz
+extracted, estimated from the schematic) but the phase margin loses it again
+(about 60.3 degrees), so no attempt lifts one row without lowering another.
+
+### Untrimmed time constant
+
+tau_error_pct (stretch) compares the untrimmed R_in C_o with T_s. The kit's
+res_high_po has a sheet resistance of 325 Ohm/sq, +45/-48 Ohm/sq at its
+corners (+13.8/-14.8 %), a head factor of 1 +- 0.125, and body
+coefficients tc1 = 0.514e-3/K and tc2 = 1.22e-6/K^2 about 30 C. cap_mim_m3_1
+has 2 fF/um^2, +0.23/-0.22 fF/um^2 at its corners (about 11 %), with no
+temperature or voltage term, and cap_mim_m3_2 uses the same parameters. The
+resistor and capacitor corners move together in the kit, so process alone
+gives about +28/-25 % at one temperature, and the resistor's spread by itself
+passes 10 %. No capacitor of the kit falls when the passive corner rises.
+The row is out of reach without a trim, and stays on the pending list as
+motlay:stretch:tau_error_pct-sky130 with its worst figure (40.0 % at
+fast_hot_low_high, run H).
+
+benches/review/tau_spread.sp measures R and C of each choice by small-signal
+runs at each corner (2026-12-23). Its 0.05 % at tt and 34.1 % at slow_hot
+against the bench's 2.4 and 37.6 % differ by the op-amp's finite gain at
+448 kHz (39 at tt), which an AC-only copy of the bench reproduced to 0.01 %.
+
+| attempt | worst tau_error_pct over the nine corners | cost |
+|---|---|---|
+| R_in and C_o as drawn | 36.2 % (fast_hot_low_high) | |
+| 1. two res_high_po units (l = 20.16 um) with one res_xhigh_po piece (5.73/6.07 um) that cancels the temperature coefficient | 30.1 % | every unit of the DAC reference must take the same piece |
+| 2. res_generic_po, 2 x 484.8 um | 43.6 % | about 45,000 um^2 with the DAC reference |
+| 3. attempt 1 with two series cap_var_lvt varactors in accumulation for C_o | 22.8 % | follows the transistor corner, 3.1 % of capacitance lost at a 0.25 V swing, 14,500 um^2 of n-well a side |
 
 ## Time
 
