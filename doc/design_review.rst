@@ -524,8 +524,11 @@ are fixed in the steps named in the last column.
        cores without judging less: sample rows read their figure from a deck
        that holds only what they need, the schematic check runs no samples
        and the tests run in parallel.
-     - To come with the extracted integrator (Step 7), timed by
-       ``taskset -c 0,1 bash .ci/run`` on a clean clone.
+     - The schematic check runs no samples and the tests run on
+       pytest-xdist since the corner crossings (Step 5), and the two-core run
+       of aff7fad took 56.8 minutes. The sample decks come with the extracted
+       integrator (Step 7), timed by ``taskset -c 0,1 bash .ci/run`` on a
+       clean clone.
    * - R12. Margin work lands in the signed-off op-amp
      - The supply row needs 20.9 uA off its worst sample, and apart from the
        41.5 uA DAC the integrator's own branches draw about 15 uA, so any

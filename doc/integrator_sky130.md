@@ -703,24 +703,38 @@ With the op-amp layout the loop bench runs on an extracted netlist of about
 33,000 elements, and a run takes about a minute on one core with the inner
 nodesets. Run C took 11 min 47 s on eight cores with 72 min of CPU time.
 
+Run E took 15 min 25 s on eight cores with 75 min of CPU time. The
+integrator bench now takes 45 to 65 s a run on one core, and the loop bench
+on the extracted op-amp about 51 s. With the halved tail, a loop run takes
+about 100 s on one core, twice the intact one.
+
 The CI table below is from one whole `taskset -c 0,1 bash .ci/run` on a
-clean clone of 2902918 (the ring check mended, four faults on the integrator
-configuration and two on the grid) with an empty HOME, on 2026-12-23. It
-passed in 50.2 minutes on two cores, with 91 minutes of CPU time. The
-column before it is the eight-core run of 9f4d288.
+clean clone of aff7fad (the crossing mends, the crossing configuration, the
+schematic check without samples and pytest-xdist) with an empty HOME, on
+2026-12-23. It passed in 56.8 minutes on two cores, with 93 minutes of CPU
+time. The column before it is the two-core run of 2902918.
 
-| step | eight cores, 9f4d288 | two cores, 2902918 | plan (two cores) |
+| step | two cores, 2902918 | two cores, aff7fad | plan (two cores) |
 |---|---|---|---|
-| install (venv created) | 19 s | 14 s | 3 min |
-| build every GDS and netlist, both layout checks | 14 s | 10 s | 2 min |
-| pytest | 269 s (371 tests) | 216 s (404 tests) | 4 min |
-| signoff, sky130 primitive grid | 20 s (25 cells, one fault) | 37 s (27 cells, two faults) | 10 min for both grids |
-| signoff, sky130 integrator (extracted op-amp) | 1044 s (three faults) | 1851 s (four faults, 342 s of them) | 20 min |
+| install (venv created) | 14 s | 21 s | 3 min |
+| build every GDS and netlist, both layout checks | 10 s | 10 s | 2 min |
+| pytest | 216 s (404 tests) | 253 s (427 tests, two workers) | 4 min |
+| signoff, sky130 primitive grid | 37 s (27 cells, two faults) | 43 s | 10 min for both grids |
+| signoff, sky130 integrator (extracted op-amp) | 1851 s (four faults, 342 s of them) | 2540 s (spec 1716 s, faults 823 s) | 20 min |
+| signoff, sky130 crossings | not built | 362 s | |
 | signoff, sg13g2 integrator | not built | not built | 10 min |
-| schematic check, four benches on sky130 | 449 s | 884 s | 8 min with both kits |
-| whole run | 1815 s | 3012 s | 60 min limit |
+| schematic check, four benches on sky130 | 884 s (with samples) | 181 s (three corners) | 8 min with both kits |
+| whole run | 3012 s | 3409 s | 60 min limit |
 
-On two cores the sky130 integrator step is 11 minutes over its plan and the
-schematic check 7 minutes over, which leaves 10 minutes for the whole sg13g2
-configuration. The cuts of design review R11 come before the sg13g2 rows
-enter CI.
+The crossing configuration adds 6 minutes: two integrator runs, two loop
+runs on the extracted op-amp and the op-amp's DRC, LVS and extraction.
+Leaving the samples out of the schematic check saved 12 minutes. The
+integrator step grew by 11 minutes, 8 of them in the faults: the two
+simulated faults run six loop runs on the extracted op-amp, and with the
+halved tail each takes about twice as long as an intact run. Two workers
+of pytest-xdist did not shorten the tests on two cores (253 s for 427 tests,
+against 216 s for 404 in series), and on four cores they take 110 s.
+
+Two cores leave 3 minutes of the 60, and the sg13g2 configuration has no room.
+The cuts of design review R11 that remain (sample rows read from a deck that
+holds only what they need) come before the sg13g2 rows enter CI.
