@@ -683,3 +683,114 @@ note, section "Corner crossings". R17 to R22 came out of them.
      - medium
      - The repair of the array's wiring (the open repair issue after Step 6).
      - The primitives' crossing run, outside CI.
+
+Review of the integrator floorplan
+----------------------------------
+
+A fresh reviewer read the requirements of the integrator layout, the plan and
+the floorplan of the first routed integrator (the picture and the placed part
+boxes, nothing else) and checked it for coupling into the summing nodes,
+mismatch between the two halves and the DAC's current paths through the
+supply wiring. L1 to L11 are the findings, ranked by the reviewer. The
+magnitudes are the reviewer's estimates from the picture. Where a fix is left
+for Step 7, the row it bears on is judged on the extracted integrator and
+stands in signoff/pending until it holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1. The reference string sits far from R_in
+     - integrator_res_ref is centred about 270 um above R_in and 44 um off
+       the axis, so R_in/R_REF, which sets I_fb*R_in, spans two arrays. A
+       sheet gradient of 0.1 % per 100 um costs about 0.3 %.
+     - medium
+     - None yet. The fix is one common-centroid array with the R_in units in
+       its centre and the reference and degeneration units around them, on
+       the axis, for Step 7.
+     - fs_error_pct on the extracted integrator.
+   * - L2. The summing nodes run about 0.7 mm
+     - sump and sumn run from R_in out to the corners of the capacitor array
+       and down the op-amp's sides to its inputs, adding 70 to 100 fF to each.
+     - medium
+     - None yet. The op-amp's inputs need grid nodes at mirrored places on its
+       top edge, and the capacitor array's top plates an escape at its top
+       centre. Both change the op-amp layout, which Step 7 signs off again.
+     - noise_uvrms and psrr_db on the extracted integrator.
+   * - L3. The two summing-node trunks have different neighbours
+     - sump runs beside vss and sumn beside vdd and ibias for about 250 um,
+       12 to 25 fF from vdd into sumn only, which passes the PSRR row at
+       -73 to -81 dB by the reviewer's estimate.
+     - medium
+     - None yet. Shield tracks on both sides of each trunk, and vdd and ibias
+       in another channel, with L2.
+     - psrr_db on the extracted integrator.
+   * - L4. The joins to the op-amp's inputs are not mirror images
+     - The legs from the mirrored pair to the op-amp's inputs are 62 and
+       80 um long and cross different op-amp wires.
+     - medium
+     - None yet, with L2.
+     - The design note, section "Integrator layout", says which nets are
+       routed as pairs. tests/test_integrator.py checks the pairs and the
+       mirrored escapes.
+   * - L5. The switch drives ran about 400 um through the DAC banks
+     - The drivers sat in the top row, so up, dn, rz and their inverses ran
+       past the reference string's heads and through both DAC banks, where
+       each fF onto rs, dps, dns or nds injects about 2e-4 of a DAC pulse per
+       edge.
+     - high
+     - Taken. The drivers are placed in a row of their own between the sink
+       and source switch rows, so only the block's ports up, dn and rz reach
+       them and their outputs run one row. The wire length fell from 14.5 to
+       12.5 mm.
+     - doc/motlay_integrator_sky130.png, and jitter_error_pct and
+       fs_error_pct on the extracted integrator.
+   * - L6. The DAC and its reference return vss through a long chain
+     - The feet of RREF, RND and RDN and the sink banks reach the block ring
+       through about 0.85 mm of narrow wire. 4 to 7 mV on the foot of RREF
+       costs about 0.5 % of I_fb*R_in, and shifts the 0.31 uA OTA tail.
+     - high
+     - None yet. A strap from the reference row to the block ring at the top
+       and a star join of the feet inside the string, for Step 7. The supply
+       nets are 400 nm wide, up from 300.
+     - fs_error_pct on the extracted integrator. With parasitics "c" the
+       extracted netlist holds no wire resistance, so this and L7 are not
+       seen by any run yet.
+   * - L7. The DAC source and its reference must share one vdd tap
+     - 1 mV between the tops of RDP and RPD costs 0.3 % of I_fb, and 1 mV
+       between the feet of RDN and RND costs 0.17 %.
+     - high
+     - None yet, with L6. The reference string's port tracks add 60 to 76 Ohm
+       to each chain as well, about 1 % of RDP's single unit, which a wider
+       port track for RDP would cut.
+     - As L6.
+   * - L8. The op-amp's supplies arrive on signal-width tracks
+     - About 230 uA through roughly 40 Ohm drops about 9 mV on each rail.
+     - medium
+     - Partly taken. The supply nets are 400 nm wide. 700 and 1000 nm do not
+       route at the sink switch row, so wider straps from the block ring to
+       the op-amp wait for L2.
+     - The design note gives the width and the current.
+   * - L9. dnd makes a 0.3 mm detour
+     - The sink's switch node runs out to the right and over the DAC source
+       rows, about 30 to 40 fF on dnd.
+     - low
+     - None yet. The sink banks next to the sink switches, with L1.
+     - psrr_db on the extracted integrator.
+   * - L10. Drives land on mirrored switches at translated places
+     - The gate ports of the mirrored switches are reached at the same end as
+       on the others, so the two halves see different feedthrough.
+     - low
+     - None yet. Mirrored escapes for the gate ports of the switch pairs.
+     - jitter_error_pct on the extracted integrator.
+   * - L11. inp and inn are buried in the block
+     - Their stubs sit on R_in below the switch rows, so a top-level route
+       would pass the switches or the capacitor array.
+     - low
+     - None yet. The hand-over views (LEF) bring the ports to the edge.
+     - The LEF view's pending row.

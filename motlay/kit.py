@@ -38,6 +38,9 @@ class Kit:
         except KeyError:
             raise KitError(f"kit {self.name} has no device {kind!r}") from None
 
+    def mos_kinds(self) -> list[str]:
+        return [kind for kind, device in self.devices.items() if "min_l" in device]
+
     def on_grid(self, value: int, what: str) -> int:
         if value % self.grid:
             raise ValueError(f"{what} = {value} nm is off the {self.grid} nm manufacturing grid")

@@ -107,7 +107,8 @@ class _Index:
 # ROUTER
 
 class _Router:
-    def __init__(self, canvas: Canvas, area: kdb.Box, pins: list[Pin], widths: dict, pairs, axis):
+    def __init__(self, canvas: Canvas, area: kdb.Box, pins: list[Pin], widths: dict, pairs, axis,
+                 keepouts: kdb.Region | None = None):
         kit = canvas.kit
         self.canvas = canvas
         self.kit = kit
@@ -164,6 +165,7 @@ class _Router:
         self.routed = _Index(self.origin, self.pitch, self.size, reach)
         self.fixed_cache: dict = {}
         self._read_obstacles(pins)
+        self._read_keepouts(keepouts)
         self.expanded = 0
 
     # INPUT CHECKS
@@ -310,6 +312,15 @@ class _Router:
                         i = self._mirror_i(i)
                     x, y = self.xy(i, j)
                     self.fixed.add(layer, (x - half, y - half, x + half, y + half), self.space[layer], frozenset([net]))
+
+    def _read_keepouts(self, keepouts: kdb.Region | None):
+        if keepouts is None:
+            return
+        for polygon in keepouts.merged().each():
+            for piece in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
+                box = piece.bbox()
+                for index in range(len(self.layers)):
+                    self.fixed.add(index, (box.left, box.bottom, box.right, box.top), self.space[index], frozenset())
 
     def xy(self, i: int, j: int) -> tuple[int, int]:
         return self.origin[0] + i * self.pitch, self.origin[1] + j * self.pitch
@@ -551,9 +562,11 @@ class _Router:
                                      f"{polygon.bbox()}, below {self.min_area[index]} nm2")
 
 
-def route(canvas, area, pins, widths=None, pairs=(), axis=None, max_ripups=20, order=None) -> Report:
+def route(canvas, area, pins, widths=None, pairs=(), axis=None, max_ripups=20, order=None,
+          keepouts: kdb.Region | None = None) -> Report:
+    """keepouts are areas that no wire of any net crosses on either layer, such as resistor bodies."""
     start = time.perf_counter()
-    router = _Router(canvas, area, list(pins), widths, list(pairs), axis)
+    router = _Router(canvas, area, list(pins), widths, list(pairs), axis, keepouts)
     queue = router.ordered(order)
 
     # ROUTE AND RIP UP

@@ -7,11 +7,14 @@ import klayout.db as kdb
 import pytest
 
 import spice
+from motlay.checks import centroid, rings
 from motlay.checks.extract import read_gds
+from motlay.checks.layout import extract, net_shapes
+from motlay.draw.bus import BUS_GAP, BUS_WIDTH
 from motlay.draw.resistor import DUMMY, shortest_length, slot_positions
 from motlay.grid import GRID, build_cell
-from motlay.primitives import resistor_array
-from motlay.primitives.resistor import abba_sequence, resistor_row_primitive
+from motlay.primitives import resistor_array, resistor_crossquad, resistor_string
+from motlay.primitives.resistor import abba_sequence, resistor_row_primitive, string_sequence
 
 ARRAYS = [entry for entry in GRID["sky130"] if entry["primitive"] == "resistor_array"]
 NAMES = [entry["cell"] for entry in ARRAYS]
@@ -429,3 +432,211 @@ def test_bench_reads_standin_ratio(tmp_path, case):
     assert sorted(errors) == sorted(NAMES)
     for cell, figure in expected.items():
         assert errors[cell] == pytest.approx(figure, rel=0.01), cell
+
+
+# RESISTOR STRINGS
+
+DAC_CHAINS = [("A", 36), ("B", 20), ("C", 10), ("D", 10), ("E", 10), ("F", 2), ("G", 1)]
+
+
+@pytest.fixture(scope="module")
+def dac_string(sky130, tmp_path_factory):
+    primitive = resistor_string(sky130, "resistor_string_dac", 1410, 24850, DAC_CHAINS)
+    gds, _ = primitive.write(tmp_path_factory.mktemp("string"))
+    return primitive, gds
+
+
+def test_string_order_holds_every_chain_about_the_centre():
+    sequence = string_sequence(DAC_CHAINS, 1)
+    assert Counter(sequence) == Counter(dict(DAC_CHAINS) | {DUMMY: 2})
+    assert sequence == sequence[::-1]
+    assert sequence[len(sequence) // 2] == "G"
+    assert sequence[:20] == [DUMMY] + ["A"] * 18 + ["B"]
+
+
+def test_string_order_of_even_chains():
+    assert string_sequence([("A", 4), ("B", 2)], 2) == [DUMMY] * 2 + list("AABBAA") + [DUMMY] * 2
+
+
+def test_string_chains_join_their_own_ports(sky130, dac_string):
+    primitive, gds = dac_string
+    found = chains(drawn_resistors(sky130, gds), primitive.ports)
+    expected = {frozenset((f"{letter.lower()}p", f"{letter.lower()}n")): count for letter, count in DAC_CHAINS}
+    assert {nets: len(bodies) for nets, bodies in found.items()} == expected
+    assert Counter(d.group for d in primitive.devices) == Counter(dict(DAC_CHAINS) | {DUMMY: 2})
+    assert all(d.plus == d.minus == "vss" for d in primitive.devices if d.group == DUMMY)
+
+
+def test_string_chain_centroids_lie_on_the_row_centre(sky130, dac_string):
+    primitive, gds = dac_string
+    found = chains(drawn_resistors(sky130, gds), primitive.ports)
+    centre = primitive.cell.bbox().center().x
+    for bodies in found.values():
+        area = sum(body[4] for body in bodies)
+        assert sum(body[3][0] * body[4] for body in bodies) / area == pytest.approx(centre, abs=1e-6)
+
+
+def test_odd_chain_leaves_its_last_head_on_a_track_above(sky130, dac_string):
+    primitive, _ = dac_string
+    units = [d for d in primitive.devices if d.group == "G"]
+    assert [(d.plus, d.minus) for d in units] == [("gp", "gn")]
+    cell = primitive.cell.bbox()
+    gp, gn, ap = primitive.pins["gp"][0], primitive.pins["gn"][0], primitive.pins["ap"][0]
+    assert gp.top < ap.bottom < ap.top < 0
+    assert gn.bottom > 2 * 2080 + 24850
+    assert gp.left < cell.center().x < gn.right
+
+
+def test_odd_chain_of_three_draws_and_matches(sky130, tmp_path):
+    primitive = resistor_string(sky130, "odd_three", 1410, 10000, [("A", 3), ("B", 2)])
+    gds, _ = primitive.write(tmp_path)
+    found = chains(drawn_resistors(sky130, gds), primitive.ports)
+    assert {nets: len(bodies) for nets, bodies in found.items()} == {frozenset(("ap", "an")): 3,
+                                                                    frozenset(("bp", "bn")): 2}
+    passed, lines = centroid.check(sky130, extract(sky130, read_gds(gds)))
+    assert passed, lines
+
+
+def test_string_passes_the_centroid_check(sky130, dac_string):
+    _, gds = dac_string
+    passed, lines = centroid.check(sky130, extract(sky130, read_gds(gds)))
+    assert passed, lines
+    assert len(lines) == 21
+
+
+def test_two_odd_chains_raise(sky130):
+    with pytest.raises(ValueError, match="only one chain can take the centre slot"):
+        resistor_string(sky130, "bad", 1410, 24850, [("A", 4), ("B", 3), ("C", 1)])
+
+
+@pytest.mark.parametrize("entries, match", [
+    ([("A", 0), ("B", 2)], "chain A: count 0 must be at least 1"),
+    ([("A", 2), ("B", -2)], "chain B: count -2 must be at least 1"),
+    ([("A", "3"), ("B", 2)], "chain A: count '3' must be a whole number"),
+    ([("A", 2.0), ("B", 2)], "whole number"),
+    ([("A", True), ("B", 2)], "whole number"),
+    ([("a", 2), ("B", 2)], "capital letter"),
+    ([("A", 2), ("A", 4)], "listed twice"),
+    ([("A", 2)], "at least two chains"),
+    ("A36B20", "list of"),
+    ([("A", 2, 1), ("B", 2)], "not a .letter, count. pair"),
+    ([2, 4], "not a .letter, count. pair"),
+])
+def test_garbled_chains_raise(sky130, entries, match):
+    with pytest.raises(ValueError, match=match):
+        resistor_string(sky130, "bad", 1410, 24850, entries)
+
+
+@pytest.mark.parametrize("maker, params, match", [
+    ("string", {"dummies": 0}, "dummies"),
+    ("string", {"dummies": "1"}, "whole number"),
+    ("string", {"w": 1000}, "res_high_po widths"),
+    ("crossquad", {"dummies": 0}, "dummies"),
+    ("crossquad", {"w": 350}, "too narrow"),
+    ("crossquad", {"w": 690}, "too narrow"),
+    ("crossquad", {"l": 24852}, "grid"),
+])
+def test_bad_string_and_crossquad_parameters_raise(sky130, maker, params, match):
+    with pytest.raises(ValueError, match=match):
+        if maker == "string":
+            resistor_string(sky130, "bad", **({"w": 1410, "l": 24850, "chains": DAC_CHAINS} | params))
+        else:
+            resistor_crossquad(sky130, "bad", **({"w": 1410, "l": 24850} | params))
+
+
+# RESISTOR CROSS-QUADS
+
+WIRING = ("met1", "via1", "met2", "met1_pin", "met2_pin", "met1_label", "met2_label")
+
+
+@pytest.fixture(scope="module")
+def crossquad(sky130, tmp_path_factory):
+    primitive = resistor_crossquad(sky130, "resistor_crossquad_dac", 1410, 24850)
+    gds, _ = primitive.write(tmp_path_factory.mktemp("crossquad"))
+    return primitive, gds
+
+
+def mirror_of(primitive) -> kdb.Trans:
+    box = primitive.cell.bbox()
+    return kdb.Trans(kdb.Trans.M90, kdb.Vector(box.left + box.right, 0))
+
+
+def test_crossquad_netlist_chains_two_units_each(crossquad):
+    primitive, _ = crossquad
+    chained = [(d.name, d.plus, d.minus) for d in primitive.devices if d.group != DUMMY]
+    assert chained == [("RA1", "ap", "a1"), ("RB1", "bp", "b1"), ("RB2", "b1", "bn"), ("RA2", "a1", "an")]
+    assert primitive.ports == ["ap", "an", "bp", "bn", "vss"]
+    assert [d.plus == d.minus == "vss" for d in primitive.devices].count(True) == 4
+
+
+def test_crossquad_chains_join_their_own_ports(sky130, crossquad):
+    primitive, gds = crossquad
+    found = chains(drawn_resistors(sky130, gds), primitive.ports)
+    assert {nets: len(bodies) for nets, bodies in found.items()} == {frozenset(("ap", "an")): 2,
+                                                                    frozenset(("bp", "bn")): 2}
+
+
+def test_crossquad_b_is_a_mirrored(sky130, crossquad):
+    primitive, gds = crossquad
+    mirror = mirror_of(primitive)
+    found = chains(drawn_resistors(sky130, gds), primitive.ports)
+    a = [mirror * kdb.Point(*body[3]) for body in found[frozenset(("ap", "an"))]]
+    b = [kdb.Point(*body[3]) for body in found[frozenset(("bp", "bn"))]]
+    assert sorted((point.x, point.y) for point in a) == sorted((point.x, point.y) for point in b)
+    for first, second in (("ap", "bp"), ("an", "bn")):
+        assert [pin.transformed(mirror) for pin in primitive.pins[first]] == primitive.pins[second]
+
+    # every drawn layer but the wiring
+    layout = read_gds(gds)
+    top = list(layout.top_cells())[0]
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if any(sky130.layer(name) == (info.layer, info.datatype) for name in WIRING):
+            continue
+        region = kdb.Region(top.begin_shapes_rec(index)).merged()
+        assert (region ^ region.transformed(mirror)).is_empty(), info
+
+
+def test_crossquad_wiring_of_b_mirrors_that_of_a(sky130, crossquad):
+    primitive, gds = crossquad
+    mirror = mirror_of(primitive)
+    layout = read_gds(gds)
+    shapes = net_shapes(sky130, layout)
+    for first, second in (("ap", "bp"), ("an", "bn"), ("vss", "vss")):
+        for metal in ("met1", "met2"):
+            assert (shapes[first][metal].transformed(mirror) ^ shapes[second][metal]).is_empty(), (first, metal)
+
+    # The links differ only in which of the two tracks they take.
+    devices = extract(sky130, layout).devices
+    links = {}
+    for letter in "ab":
+        ends = {f"{letter}p", f"{letter}n"}
+        nets = set().union(*(d.nets for d in devices if d.nets & ends)) - ends - {"vss"}
+        assert len(nets) == 1
+        links[letter] = shapes[nets.pop()]
+    step = BUS_WIDTH + BUS_GAP
+    moved = links["a"]["met2"].transformed(mirror).moved(0, -step)
+    assert (moved ^ links["b"]["met2"]).is_empty()
+    assert links["a"]["met1"].area() == links["b"]["met1"].area()
+
+
+def test_crossquad_pins_leave_their_sides(sky130, crossquad):
+    primitive, gds = crossquad
+    layout = read_gds(gds)
+    met2 = kdb.Region(list(layout.top_cells())[0].begin_shapes_rec(layout.layer(*sky130.layer("met2"))))
+    cell = primitive.cell.bbox()
+    for port, leftwards in (("ap", True), ("bn", True), ("bp", False), ("an", False)):
+        pin = primitive.pins[port][0]
+        if leftwards:
+            escape = kdb.Box(cell.left, pin.bottom - BUS_GAP, pin.left, pin.top + BUS_GAP)
+        else:
+            escape = kdb.Box(pin.right, pin.bottom - BUS_GAP, cell.right, pin.top + BUS_GAP)
+        assert (met2 & kdb.Region(escape)).is_empty(), port
+
+
+def test_crossquad_passes_the_centroid_and_ring_checks(sky130, crossquad):
+    _, gds = crossquad
+    extraction = extract(sky130, read_gds(gds))
+    for judge in (centroid.check, rings.check):
+        passed, lines = judge(sky130, extraction)
+        assert passed, lines

@@ -241,3 +241,33 @@ def test_same_input_same_drawing(sky130):
                   for shape in canvas.cell.shapes(canvas.index(layer)).each()]
         results.append((shapes, report.paths, report.expanded))
     assert results[0] == results[1]
+
+
+# KEEP-OUTS
+
+def test_wire_goes_round_a_keepout(sky130):
+    canvas, _ = canvases(sky130)
+    area = area_of(20, 20)
+    pins = [Pin("a", "met3", 2 * PITCH, 10 * PITCH), Pin("a", "met3", 18 * PITCH, 10 * PITCH)]
+    keepout = kdb.Region(kdb.Box(8 * PITCH, 6 * PITCH, 12 * PITCH, 14 * PITCH))
+    report = route(canvas, area, pins, keepouts=keepout)
+    assert connected(canvas, [("met3", pin.x, pin.y) for pin in pins])
+    for layer in ("met3", "met4"):
+        assert (drawn(canvas, layer) & keepout).is_empty(), layer
+    # the straight run of the same pins, one met3 pitch at each end and 16 pitches of met4
+    assert report.wire_length_nm > 18 * PITCH
+
+
+def test_same_pins_without_keepout_run_straight(sky130):
+    canvas, _ = canvases(sky130)
+    pins = [Pin("a", "met3", 2 * PITCH, 10 * PITCH), Pin("a", "met3", 18 * PITCH, 10 * PITCH)]
+    report = route(canvas, area_of(20, 20), pins)
+    assert report.wire_length_nm == 18 * PITCH
+
+
+def test_keepout_across_the_area_leaves_no_path(sky130):
+    canvas, _ = canvases(sky130)
+    pins = [Pin("a", "met3", 2 * PITCH, 10 * PITCH), Pin("a", "met3", 18 * PITCH, 10 * PITCH)]
+    wall = kdb.Region(kdb.Box(9 * PITCH, -PITCH, 11 * PITCH, 21 * PITCH))
+    with pytest.raises(RouteError, match="net a"):
+        route(canvas, area_of(20, 20), pins, keepouts=wall)

@@ -29,7 +29,7 @@ XMOB og rs otail vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1
 XMOC od od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=1
 XMOD og od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=1
 XMR pd og vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8
-XCM og pd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
+XCM og pd sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 m=8
 XRPD1 vdd rpd1 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPD2 rpd1 rpd2 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPD3 rpd2 rpd3 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
@@ -167,4 +167,83 @@ XIDP dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XIDN dnb dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XIZP rzb rz vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XIZN rzb rz vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+
+* DUMMIES
+* The dummy gates that close each diffusion island of the drawn parts, tied off to the rail.
+* Written by `motlay dummies motlay_integrator --kit sky130`, and held equal to it by a test.
+XD1_switch_nu sump vss sump vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
+XD2_switch_nu sump vss sump vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
+XD1_switch_nz vcm vss vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
+XD2_switch_nz vcm vss vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
+XD1_switch_nd sumn vss sumn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
+XD2_switch_nd sumn vss sumn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
+XD1_switch_pd dpd vdd dpd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XD2_switch_pd sump vdd sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XD1_switch_pz dpd vdd dpd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XD2_switch_pz vcm vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XD1_switch_pu dpd vdd dpd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XD2_switch_pu sumn vdd sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XD1_dac_p1 dpc vdd dpc vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD2_dac_p1 dpc vdd dpc vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD3_dac_p1 rs vdd rs vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD4_dac_p1 rs vdd rs vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD5_dac_p1 nd vdd nd vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD6_dac_p1 nd vdd nd vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD7_dac_p1 pd vdd pd vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD8_dac_p1 pd vdd pd vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD9_dac_p1 nd vdd nd vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD10_dac_p1 nd vdd nd vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD11_dac_p1 rs vdd rs vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD12_dac_p1 rs vdd rs vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD13_dac_p1 dpc vdd dpc vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD14_dac_p1 dpc vdd dpc vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD1_dac_p2 dpc vdd dpc vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD2_dac_p2 dpc vdd dpc vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD3_dac_p2 rs vdd rs vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD4_dac_p2 rs vdd rs vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD5_dac_p2 nd vdd nd vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD6_dac_p2 nd vdd nd vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD7_dac_p2 pd vdd pd vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD8_dac_p2 pd vdd pd vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD9_dac_p2 nd vdd nd vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD10_dac_p2 nd vdd nd vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD11_dac_p2 rs vdd rs vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD12_dac_p2 rs vdd rs vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD13_dac_p2 dpc vdd dpc vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD14_dac_p2 dpc vdd dpc vdd sky130_fd_pr__pfet_01v8 w=10 l=5
+XD1_dac_cascode dpd vdd dpd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25
+XD2_dac_cascode dpd vdd dpd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25
+XD1_dac_n1 dnd vss dnd vss sky130_fd_pr__nfet_01v8 w=10 l=10
+XD2_dac_n1 dnd vss dnd vss sky130_fd_pr__nfet_01v8 w=10 l=10
+XD3_dac_n1 nd vss nd vss sky130_fd_pr__nfet_01v8 w=10 l=10
+XD4_dac_n1 nd vss nd vss sky130_fd_pr__nfet_01v8 w=10 l=10
+XD5_dac_n1 dnd vss dnd vss sky130_fd_pr__nfet_01v8 w=10 l=10
+XD6_dac_n1 dnd vss dnd vss sky130_fd_pr__nfet_01v8 w=10 l=10
+XD1_dac_n2 dnd vss dnd vss sky130_fd_pr__nfet_01v8 w=10 l=10
+XD2_dac_n2 dnd vss dnd vss sky130_fd_pr__nfet_01v8 w=10 l=10
+XD3_dac_n2 nd vss nd vss sky130_fd_pr__nfet_01v8 w=10 l=10
+XD4_dac_n2 nd vss nd vss sky130_fd_pr__nfet_01v8 w=10 l=10
+XD5_dac_n2 dnd vss dnd vss sky130_fd_pr__nfet_01v8 w=10 l=10
+XD6_dac_n2 dnd vss dnd vss sky130_fd_pr__nfet_01v8 w=10 l=10
+XD1_ref_pair od vss od vss sky130_fd_pr__nfet_01v8 w=2 l=4
+XD2_ref_pair og vss og vss sky130_fd_pr__nfet_01v8 w=2 l=4
+XD3_ref_pair og vss og vss sky130_fd_pr__nfet_01v8 w=2 l=4
+XD4_ref_pair od vss od vss sky130_fd_pr__nfet_01v8 w=2 l=4
+XD1_ref_load od vdd od vdd sky130_fd_pr__pfet_01v8 w=2 l=4
+XD2_ref_load od vdd od vdd sky130_fd_pr__pfet_01v8 w=2 l=4
+XD1_ref_sink pd vss pd vss sky130_fd_pr__nfet_01v8 w=4 l=4
+XD2_ref_sink pd vss pd vss sky130_fd_pr__nfet_01v8 w=4 l=4
+XD2_ref_tail otail vss otail vss sky130_fd_pr__nfet_01v8 w=1 l=4
+XD1_driver_p dnb vdd dnb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XD2_driver_p rzb vdd rzb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XD3_driver_p upb vdd upb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XD4_driver_p upb vdd upb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XD5_driver_p rzb vdd rzb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XD6_driver_p dnb vdd dnb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XD1_driver_n dnb vss dnb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XD2_driver_n rzb vss rzb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XD3_driver_n upb vss upb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XD4_driver_n upb vss upb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XD5_driver_n rzb vss rzb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XD6_driver_n dnb vss dnb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 .ends motlay_integrator

@@ -1,8 +1,8 @@
-from motlay.blocks import opamp
+from motlay.blocks import integrator, opamp
 
 BLOCKS = {
-    "sky130": {"motlay_opamp": opamp.opamp},
+    "sky130": {"motlay_opamp": opamp.opamp, "motlay_integrator": integrator.integrator},
 }
 DUMMIES = {
-    "sky130": {"motlay_opamp": opamp.dummy_lines},
+    "sky130": {"motlay_opamp": opamp.dummy_lines, "motlay_integrator": integrator.dummy_lines},
 }

@@ -17,6 +17,7 @@ class Part:
     nets: dict[str, str]                       # port to block net
     trans: kdb.Trans = field(default_factory=kdb.Trans)
     escape: tuple[str, ...] = ("left", "right", "up", "down")
+    mirror: bool = False                       # drawn mirrored about its own vertical axis
 
     @property
     def box(self) -> kdb.Box:
@@ -52,10 +53,12 @@ class Escapes:
         store = self.metal[layer]
         store[net] = (store.get(net, kdb.Region()) + region).merged()
 
-    def clear(self, layer: str, net: str, shape: kdb.Region, space: int) -> bool:
+    def clear(self, layer: str, net: str, shape: kdb.Region, space: int, extra: kdb.Region | None = None) -> bool:
         """True when shape keeps its spacing from every other net, and from the pieces of its
         own net that it does not join."""
         grown = shape.sized(space)
+        if extra is not None and not (extra & grown).is_empty():
+            return False
         for other, region in self.metal[layer].items():
             if other == net:
                 region = region - region.interacting(shape)
@@ -121,7 +124,10 @@ class Escapes:
                     run = kdb.Box(x - band // 2, box.top - band // 2, x + band // 2, y + band // 2)
                 yield run, x, y
 
-    def try_place(self, net: str, run: kdb.Box, x: int, y: int, via1: kdb.Point | None = None) -> bool:
+    def prepare(self, net: str, run: kdb.Box, x: int, y: int, via1: kdb.Point | None = None,
+                extra: dict[str, kdb.Region] | None = None) -> dict | None:
+        """The shapes of one escape if they keep their spacing, else None. extra holds metal of
+        another net that is not drawn yet."""
         kit = self.kit
         via = self.via2_at(x, y)
         node = (self.snap(x, 0), self.snap(y, 1))
@@ -137,26 +143,40 @@ class Escapes:
         lower = self.via1_at(via1.x, via1.y) if via1 is not None else None
         if lower is not None:
             met2 += kdb.Region(lower["met2"])
-        if not self.clear("met2", net, met2, kit.rule("met2.space")):
-            return False
-        if lower is not None and not self.clear("met1", net, kdb.Region(lower["met1"]), kit.rule("met1.space")):
-            return False
-        if not self.clear("met3", net, stub, kit.rule("met3.space")):
-            return False
+        extra = extra or {}
+        if not self.clear("met2", net, met2, kit.rule("met2.space"), extra.get("met2")):
+            return None
+        if lower is not None and not self.clear("met1", net, kdb.Region(lower["met1"]), kit.rule("met1.space"),
+                                                extra.get("met1")):
+            return None
+        if not self.clear("met3", net, stub, kit.rule("met3.space"), extra.get("met3")):
+            return None
         if not (self.capm & stub.sized(kit.rule("capm.met3_space_magic"))).is_empty():
-            return False
-        for name, box in via.items():
+            return None
+        return {"net": net, "via": via, "run": run, "stub_boxes": stub_boxes, "stub": stub, "met2": met2,
+                "lower": lower, "node": node}
+
+    def commit(self, shapes: dict):
+        net, lower = shapes["net"], shapes["lower"]
+        for name, box in shapes["via"].items():
             self.canvas.box(name, box.left, box.bottom, box.right, box.top)
+        run = shapes["run"]
         self.canvas.box("met2", run.left, run.bottom, run.right, run.top)
-        for box in stub_boxes:
+        for box in shapes["stub_boxes"]:
             self.canvas.box("met3", box.left, box.bottom, box.right, box.top)
         if lower is not None:
             for name, box in lower.items():
                 self.canvas.box(name, box.left, box.bottom, box.right, box.top)
             self.add_metal("met1", net, kdb.Region(lower["met1"]))
-        self.add_metal("met2", net, met2)
-        self.add_metal("met3", net, stub)
-        self.stubs.append(Stub(net, *node))
+        self.add_metal("met2", net, shapes["met2"])
+        self.add_metal("met3", net, shapes["stub"])
+        self.stubs.append(Stub(net, *shapes["node"]))
+
+    def try_place(self, net: str, run: kdb.Box, x: int, y: int, via1: kdb.Point | None = None) -> bool:
+        shapes = self.prepare(net, run, x, y, via1)
+        if shapes is None:
+            return False
+        self.commit(shapes)
         return True
 
     def bring_out(self, part: Part, port: str, shapes: dict[str, kdb.Region]) -> Stub:
@@ -180,6 +200,33 @@ class Escapes:
                         if self.try_place(net, run, x, y, via1=point):
                             return self.stubs[-1]
         raise ValueError(f"port {port} of {part.name} (net {net}) has no way out to the routing grid")
+
+    def bring_out_mirrored(self, first: tuple[Part, str], second: tuple[Part, str],
+                           shapes: dict[str, kdb.Region], twin_shapes: dict[str, kdb.Region]) -> tuple[Stub, Stub]:
+        """Stubs for two ports drawn as mirror images about x = 0, as mirror images of each other."""
+        (part, port), (twin_part, twin) = first, second
+        net, twin_net = part.nets[port], twin_part.nets[twin]
+        limit = part.box
+        met2 = sorted((polygon.bbox() for polygon in shapes.get("met2", kdb.Region()).each()),
+                      key=lambda box: (box.left, box.bottom))
+        twin_met2 = twin_shapes.get("met2", kdb.Region())
+        for direction in part.escape:
+            for box in met2:
+                for run, x, y in self.candidates(box, direction, limit):
+                    one = self.prepare(net, run, x, y)
+                    if one is None:
+                        continue
+                    image = kdb.Box(-run.right, run.bottom, -run.left, run.top)
+                    if (kdb.Region(image) & twin_met2).is_empty():
+                        continue
+                    other = self.prepare(twin_net, image, -x, y, extra={"met2": one["met2"], "met3": one["stub"]})
+                    if other is None:
+                        continue
+                    self.commit(one)
+                    self.commit(other)
+                    return self.stubs[-2], self.stubs[-1]
+        raise ValueError(f"port {port} of {part.name} and port {twin} of {twin_part.name} have no mirrored "
+                         f"way out to the routing grid")
 
     def landings(self, box: kdb.Box, met1: kdb.Region):
         """Via1 places well inside a met1 shape, from its middle outwards."""

@@ -1,17 +1,7 @@
-import time
-from dataclasses import dataclass, field
-from pathlib import Path
-
-import klayout.db as kdb
-
-from motlay import route
-from motlay.blocks.access import Escapes, Part
-from motlay.checks.layout import net_shapes
-from motlay.draw.canvas import Canvas
-from motlay.draw.ring import draw_ring
+from motlay.blocks.access import Part
+from motlay.blocks.assembly import Block, Plan, assemble, single
 from motlay.kit import Kit
 from motlay.primitives import bank, capacitor_array, pair, resistor_array
-from motlay.primitives.base import Primitive, mos_row_primitive
 
 NAME = "motlay_opamp"
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias"]
@@ -20,34 +10,6 @@ GAP_Y = 12000         # between rows
 MARGIN = 12000        # from the outermost part to the block ring
 SUPPLY_WIDTH = 300
 TAIL_UNITS = 24       # units of the tail device in the nfet bias bank
-
-
-@dataclass
-class Block:
-    name: str
-    kit: Kit
-    layout: kdb.Layout
-    cell: kdb.Cell
-    parts: list[Part]
-    report: route.Report | None = None
-    figures: dict = field(default_factory=dict)
-
-    def write(self, build: Path) -> Path:
-        gds = build / self.kit.name / "gds" / f"{self.name}.gds"
-        gds.parent.mkdir(parents=True, exist_ok=True)
-        options = kdb.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.gds2_write_timestamps = False
-        self.layout.write(str(gds), options)
-        return gds
-
-
-def single(kit: Kit, name: str, kind: str, w: int, l: int, gate: str, drain: str) -> Primitive:
-    """One device in its own ring, source on the rail."""
-    rail = kit.device(kind)["body"]
-    islands = [[("M1", gate, rail, drain, "A", 1)]]
-    return mos_row_primitive(kit, name, kind, w, l, 1, islands, 1, bottom=[drain, rail], top=[gate, rail],
-                             ports=[drain, gate, rail])
 
 
 def parts(kit: Kit) -> dict[str, Part]:
@@ -111,126 +73,28 @@ FLOORPLAN = [
 ]
 
 
-def place(made: dict[str, Part]):
-    """Rows from the bottom up, each centred on x = 0."""
-    y = 0
-    for row in FLOORPLAN:
-        boxes = [made[name].primitive.cell.bbox() for name in row]
-        width = sum(box.width() for box in boxes) + GAP_X * (len(row) - 1)
-        x = -(width // 2) // 5 * 5
-        height = max(box.height() for box in boxes)
-        for name, box in zip(row, boxes):
-            made[name].trans = kdb.Trans(x - box.left, y - box.bottom)
-            x += box.width() + GAP_X
-        y += height + GAP_Y
+PLAN = Plan(NAME, PORTS, FLOORPLAN, GAP_X, GAP_Y, MARGIN, widths={"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH})
 
 
 def opamp(kit: Kit) -> Block:
-    start = time.perf_counter()
-    made = parts(kit)
-    place(made)
-
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(NAME)
-    canvas = Canvas(kit, layout, top)
-    pitch = kit.router["pitch"]
-
-    # PARTS
-    for part in made.values():
-        child = layout.create_cell(part.name)
-        child.copy_tree(part.primitive.cell)
-        top.insert(kdb.CellInstArray(child.cell_index(), part.trans))
-    top.flatten(True)
-    for name in ("met1_label", "met2_label", "met1_pin", "met2_pin"):
-        top.shapes(canvas.index(name)).clear()
-
-    # BLOCK RING
-    content = top.bbox()
-    inner = content.enlarged(MARGIN, MARGIN)
-    inner = kdb.Box(inner.left // pitch * pitch, inner.bottom // pitch * pitch,
-                    -(-inner.right // pitch) * pitch, -(-inner.top // pitch) * pitch)
-    outer = draw_ring(canvas, "substrate", inner)
-    area = kdb.Box(outer.left // pitch * pitch - pitch, outer.bottom // pitch * pitch - pitch,
-                   -(-outer.right // pitch) * pitch + pitch, -(-outer.top // pitch) * pitch + pitch)
-    escapes = Escapes(canvas, pitch, (area.left, area.bottom))
-
-    # METAL OF EVERY PART NET
-    shapes = {}
-    for part in made.values():
-        found = net_shapes(kit, part.primitive.layout, part.primitive.name)
-        for net, layers in found.items():
-            block_net = part.nets.get(net, f"{part.name}:{net}")
-            for layer, region in layers.items():
-                if layer in escapes.metal and not region.is_empty():
-                    escapes.add_metal(layer, block_net, region.transformed(part.trans))
-        shapes[part.name] = {net: {layer: region.transformed(part.trans) for layer, region in layers.items()}
-                             for net, layers in found.items()}
-        capm = kdb.Region(part.primitive.cell.begin_shapes_rec(part.primitive.layout.layer(*kit.layer("capm"))))
-        escapes.capm += capm.transformed(part.trans)
-    ring_met1 = kdb.Region(top.begin_shapes_rec(canvas.index("met1"))) - kdb.Region(content)
-    escapes.add_metal("met1", "vss", ring_met1)
-
-    # ESCAPES
-    for part in made.values():
-        for port in part.primitive.ports:
-            escapes.bring_out(part, port, shapes[part.name][port])
-    ring_stub(escapes, inner, outer)
-
-    # ROUTING
-    pins = [route.Pin(stub.net, "met3", stub.x, stub.y) for stub in escapes.stubs]
-    counts = {}
-    for pin in pins:
-        counts[pin.net] = counts.get(pin.net, 0) + 1
-    routed = [pin for pin in pins if counts[pin.net] > 1]
-    widths = {net: SUPPLY_WIDTH for net in ("vdd", "vss") if counts.get(net, 0) > 1}
-    report = route.route(canvas, area, routed, widths=widths, max_ripups=40)
-
-    # LABELS
-    # Every net of the schematic is labelled, not only the ports, because the loop bench probes
-    # and nodesets inner nets and a layout fault keeps only the names that the top cell labels.
-    for port in PORTS:
-        if not any(stub.net == port for stub in escapes.stubs):
-            raise ValueError(f"port {port} reaches no part of the op-amp")
-    half = kit.rule("met3.width") // 2
-    labelled = set()
-    for stub in escapes.stubs:
-        if stub.net in labelled or ":" in stub.net:
-            continue
-        labelled.add(stub.net)
-        box = kdb.Box(stub.x - half, stub.y - half, stub.x + half, stub.y + half)
-        canvas.label("met3", stub.net, stub.x, stub.y, box if stub.net in PORTS else None)
-
-    block = Block(NAME, kit, layout, top, list(made.values()), report)
-    block.figures = {"parts": len(made), "pins": len(pins), "seconds": time.perf_counter() - start,
-                     "width_um": top.bbox().width() / 1000, "height_um": top.bbox().height() / 1000}
-    return block
-
-
-def ring_stub(escapes: Escapes, inner: kdb.Box, outer: kdb.Box):
-    """The block ring's tie to vss, a via stack on the middle of its bottom side."""
-    kit = escapes.kit
-    y = (outer.bottom + inner.bottom) // 2 // 5 * 5
-    for k in range(40):
-        x = escapes.snap(inner.center().x + (k // 2 + 1) * escapes.pitch * (1 if k % 2 else -1), 0)
-        run = kdb.Box(x - 140, y - 140, x + 140, y + 140)
-        if escapes.try_place("vss", run, x, y, via1=kdb.Point(x, y)):
-            return
-    raise ValueError("the block ring has no free place for its vss stub")
+    return assemble(kit, parts(kit), PLAN)
 
 
 def dummy_lines(kit: Kit) -> list[str]:
     """The SPICE of every MOS dummy of the parts that is not shorted, on the op-amp's nets."""
+    return part_dummy_lines(parts(kit), "opamp_")
+
+
+def part_dummy_lines(made: dict[str, Part], prefix: str) -> list[str]:
     lines = []
-    for part in parts(kit).values():
+    for part in made.values():
         dummies = [device for device in part.primitive.devices
                    if device.group == "dummy" and hasattr(device, "gate")]
         for index, device in enumerate(dummies, 1):
             nets = [part.nets.get(net, net) for net in (device.drain, device.gate, device.source, device.body)]
             if len(set(nets[:3])) == 1:
                 continue
-            short = part.name.removeprefix("opamp_")
+            short = part.name.removeprefix(prefix)
             lines.append(f"XD{index}_{short} {' '.join(nets)} {device.model} "
                          f"w={device.w / 1000:g} l={device.l / 1000:g}")
     return lines
-

@@ -7,8 +7,6 @@ import klayout.db as kdb
 from motlay.checks.layout import Extraction, Found
 from motlay.kit import Kit
 
-MOS = ("nfet", "pfet")
-
 
 @dataclass
 class Group:
@@ -34,7 +32,7 @@ class Offset:
 def is_dummy(kit: Kit, device: Found) -> bool:
     if len(device.nets) == 1:
         return True
-    return device.kind in MOS and device.terminals.get("G") == kit.device(device.kind)["body"]
+    return device.kind in kit.mos_kinds() and device.terminals.get("G") == kit.device(device.kind)["body"]
 
 
 def inner_nets(chain: list[Found], devices: list[Found]) -> frozenset[str]:

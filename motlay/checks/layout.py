@@ -116,8 +116,11 @@ def _netlist(kit: Kit, layout: kdb.Layout, top: kdb.Cell):
 
     # DEVICES
     models = {kind: kit.devices[kind]["model"] for kind in kit.devices}
-    l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor("nfet"), {"SD": nsd, "G": ngate, "P": poly})
-    l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor("pfet"), {"SD": psd, "G": pgate, "P": poly})
+    gates = _gates(kit, l2n, polygons, ngate, pgate)
+    for kind, region in gates.items():
+        sd = psd if kit.devices[kind]["well"] else nsd
+        l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor(kind), {"SD": sd, "G": region, "P": poly})
+    derived["gates"] = gates
     if "res_high_po" in models:
         l2n.extract_devices(kdb.DeviceExtractorResistor("res_high_po", 1.0), {"R": body, "C": poly})
     if "cap_mim_m3_1" in models and "met3" in metals:
@@ -148,10 +151,29 @@ def _netlist(kit: Kit, layout: kdb.Layout, top: kdb.Cell):
     return l2n, circuit, derived, metals
 
 
+def _gates(kit: Kit, l2n, polygons, ngate: kdb.Region, pgate: kdb.Region) -> dict[str, kdb.Region]:
+    """The gates of every MOS kind of the table: those under its threshold layer, or under none."""
+    names = sorted({device["vt"] for device in kit.devices.values() if device.get("vt")})
+    marks = {name: polygons(name) for name in names}
+    gates = {}
+    for kind in kit.mos_kinds():
+        device = kit.devices[kind]
+        base = pgate if device["well"] else ngate
+        region = base & marks[device["vt"]] if device.get("vt") else base
+        for name, mark in marks.items():
+            if name != device.get("vt"):
+                region = region - mark
+        if region is not base:
+            l2n.register(region, f"gate_{kind}")
+        gates[kind] = region
+    return gates
+
+
 def _devices(kit: Kit, layout: kdb.Layout, circuit, derived: dict, metals: dict) -> list[Found]:
-    ngate, pgate, body, capm = derived["ngate"], derived["pgate"], derived["body"], derived["capm"]
-    shapes = {"nfet": ngate.merged(), "pfet": pgate.merged(), "res_high_po": body.merged(),
-              "cap_mim_m3_1": (capm & metals["met3"]).merged() if "met3" in metals else kdb.Region()}
+    body, capm = derived["body"], derived["capm"]
+    shapes = {kind: region.merged() for kind, region in derived["gates"].items()}
+    shapes["res_high_po"] = body.merged()
+    shapes["cap_mim_m3_1"] = (capm & metals["met3"]).merged() if "met3" in metals else kdb.Region()
     found = []
     for device in circuit.each_device():
         kind = device.device_class().name

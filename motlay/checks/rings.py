@@ -53,7 +53,7 @@ def check(kit: Kit, extraction: Extraction) -> tuple[bool, list[str]]:
     name = extraction.cell
     lines, passed = [], True
     supplies = {"substrate": "vss", "nwell": "vdd"}
-    for kind in ("nfet", "pfet"):
+    for kind in kit.mos_kinds():
         supplies[ring_kind(kit, kind)] = supply(kit, kind)
     rings = extraction.rings
 

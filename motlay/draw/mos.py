@@ -282,7 +282,19 @@ def draw_row(canvas: Canvas, kind: str, w: int, l: int, arranged: list[Finger | 
     # IMPLANT AND WELL
     implant = kit.rule("implant.enclosure")
     canvas.box(device["implant"], row.x0 - implant, -implant, row.x1 + implant, w + implant)
+    if device.get("vt"):
+        canvas.box(device["vt"], *vt_box(kit, row, device["vt"]))
 
     row.bottom = -endcap
     row.top = max(strap.top for strap in row.straps)
     return row
+
+
+def vt_box(kit: Kit, row: Row, layer: str) -> tuple[int, int, int, int]:
+    """One threshold implant box over every gate of the row, the gaps between islands included.
+
+    Grown by the gate enclosure alone, the box is at least poly.1a and difftap.2 plus
+    twice the enclosure on a side, which clears the layer's width and area rules on sky130.
+    """
+    enclosure = kit.rule(f"{layer}.gate_enclosure")
+    return row.gates[0][0] - enclosure, -enclosure, row.gates[-1][1] + enclosure, row.w + enclosure

@@ -61,7 +61,7 @@ def slot_positions(kit: Kit, w: int) -> list[int]:
                          kit.rule("polyres.slot_space"), kit.grid)
 
 
-def draw_segment(canvas: Canvas, x: int, w: int, l: int) -> tuple[kdb.Box, kdb.Box]:
+def draw_segment(canvas: Canvas, x: int, w: int, l: int, y: int = 0) -> tuple[kdb.Box, kdb.Box]:
     """One res_high_po body with a contact head at each end; returns the met1 of both heads."""
     kit = canvas.kit
     head = head_length(kit)
@@ -71,8 +71,8 @@ def draw_segment(canvas: Canvas, x: int, w: int, l: int) -> tuple[kdb.Box, kdb.B
     mcon = kit.rule("mcon.size")
     m1_over = kit.rule("met1.mcon_enclosure_end")
 
-    canvas.box("poly", x, 0, x + w, 2 * head + l)
-    canvas.box("polyres", x, head, x + w, head + l)
+    canvas.box("poly", x, y, x + w, y + 2 * head + l)
+    canvas.box("polyres", x, y + head, x + w, y + head + l)
 
     # CONTACT HEADS
     # The slots start at the polyres edge, which is where the kit's extraction takes the body to end.
@@ -80,7 +80,7 @@ def draw_segment(canvas: Canvas, x: int, w: int, l: int) -> tuple[kdb.Box, kdb.B
     if not slots:
         raise ValueError(f"w = {w} nm leaves no room for a {kit.rule_names['polyres.slot_width']} contact slot")
     heads = []
-    for y0 in (head - slot_length, head + l):
+    for y0 in (y + head - slot_length, y + head + l):
         for sx in slots:
             canvas.box("licon", sx, y0, sx + slot_width, y0 + slot_length)
         li = (slots[0] - li_over, y0 - li_over, slots[-1] + slot_width + li_over, y0 + slot_length + li_over)
@@ -101,7 +101,8 @@ def widen(x0: int, x1: int, minimum: int, grid: int) -> tuple[int, int]:
     return x0 - half, x1 + half
 
 
-def draw_resistor_row(canvas: Canvas, w: int, l: int, sequence: list[str], x_start: int = 0) -> ResistorRow:
+def draw_resistor_row(canvas: Canvas, w: int, l: int, sequence: list[str], x_start: int = 0,
+                      y_start: int = 0) -> ResistorRow:
     """Segments side by side in the order of sequence, a group letter or dummy for each."""
     kit = canvas.kit
     check_size(kit, w, l)
@@ -119,8 +120,8 @@ def draw_resistor_row(canvas: Canvas, w: int, l: int, sequence: list[str], x_sta
         counts[group] = counts.get(group, 0) + 1
         name = f"R{'D' if group == DUMMY else group}{counts[group]}"
         x = x_start + index * pitch
-        segments.append(Segment(name, group, x, x + w, draw_segment(canvas, x, w, l)))
-    row = ResistorRow(w, l, segments, (head, head + l), x_start, segments[-1].x1)
+        segments.append(Segment(name, group, x, x + w, draw_segment(canvas, x, w, l, y_start)))
+    row = ResistorRow(w, l, segments, (y_start + head, y_start + head + l), x_start, segments[-1].x1)
     row.bottom = min(segment.heads[0].bottom for segment in segments)
     row.top = max(segment.heads[1].top for segment in segments)
 
@@ -134,5 +135,5 @@ def draw_resistor_row(canvas: Canvas, w: int, l: int, sequence: list[str], x_sta
         if layer == "rpm":
             x0, x1 = widen(x0, x1, kit.rule("rpm.width"), kit.grid)
             y0, y1 = widen(y0, y1, kit.rule("rpm.width"), kit.grid)
-        canvas.box(layer, x0, y0, x1, y1)
+        canvas.box(layer, x0, y_start + y0, x1, y_start + y1)
     return row

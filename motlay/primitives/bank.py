@@ -8,7 +8,6 @@ from motlay.kit import Kit
 from motlay.primitives.base import Device, Primitive, new_canvas, ring_around, tie_rail_buses
 from motlay.primitives.pair import FlippedCanvas, renumber_dummies
 
-KINDS = ("nfet", "pfet")
 NAME = re.compile(r"[A-Za-z]\w*")
 
 
@@ -88,8 +87,8 @@ def arranged_row(islands: list[list[tuple]], rail: str, dummies: int) -> list[Fi
 def bank(kit: Kit, name: str, kind: str, w: int, l: int, fingers: int, devices: list[tuple],
          dummies: int = 1, rows: int = 1) -> Primitive:
     """Units of one size on a shared source rail, in a palindrome about the row centre."""
-    if kind not in KINDS:
-        raise ValueError(f"bank kind {kind!r} is not one of {', '.join(KINDS)}")
+    if kind not in kit.mos_kinds():
+        raise ValueError(f"bank kind {kind!r} is not one of {', '.join(kit.mos_kinds())}")
     check_size(kit, kind, w, l, fingers)
     if not isinstance(dummies, int) or dummies < 0:
         raise ValueError(f"dummies = {dummies!r} must be a count")

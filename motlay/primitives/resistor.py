@@ -100,21 +100,21 @@ def dummy_runs(row: ResistorRow) -> list[list[Segment]]:
     return runs
 
 
-def finish(canvas: Canvas, row: ResistorRow, name: str, nets: list[str], pins: dict[str, kdb.Box]) -> Primitive:
-    """Ring, dummy ties and port labels; pins gives the met2 pin of every net."""
-    kit = canvas.kit
-    rail = kit.device("res_high_po")["body"]
-
-    # RING AND DUMMY TIES
-    # Neighbouring dummies share one met1 plate to the ring at each end. Separate straps wider
-    # than 3 um would leave a notch in the ring's met1 between them that Magic flags as met1.3a.
-    inner, outer = ring_around(canvas, "substrate", max(RING_MARGIN, kit.rule("polyres.diff_space")))
+def tie_dummies(canvas: Canvas, row: ResistorRow, outer: kdb.Box, top: bool = True, bottom: bool = True):
+    """Every run of dummies tied to the ring above its top heads and below its bottom heads."""
     for run in dummy_runs(row):
         first, last = run[0].heads, run[-1].heads
-        canvas.box("met1", first[1].left, first[1].bottom, last[1].right, outer.top)
-        canvas.box("met1", first[0].left, outer.bottom, last[0].right, first[0].top)
+        if top:
+            canvas.box("met1", first[1].left, first[1].bottom, last[1].right, outer.top)
+        if bottom:
+            canvas.box("met1", first[0].left, outer.bottom, last[0].right, first[0].top)
 
-    # PORT LABELS
+
+def label_ports(canvas: Canvas, name: str, nets: list[str], pins: dict[str, kdb.Box],
+                inner: kdb.Box, outer: kdb.Box) -> Primitive:
+    """The primitive with a met2 label on every pin of pins and the rail's on the ring's left side."""
+    kit = canvas.kit
+    rail = kit.device("res_high_po")["body"]
     ports = nets + [rail]
     primitive = Primitive(name, kit, canvas.layout, canvas.cell, ports)
     for port in ports:
@@ -126,6 +126,22 @@ def finish(canvas: Canvas, row: ResistorRow, name: str, nets: list[str], pins: d
             canvas.label("met2", port, pin.center().x, pin.center().y, pin)
         primitive.pins[port] = [pin]
     return primitive
+
+
+def ring_margin(kit: Kit) -> int:
+    return max(RING_MARGIN, kit.rule("polyres.diff_space"))
+
+
+def finish(canvas: Canvas, row: ResistorRow, name: str, nets: list[str], pins: dict[str, kdb.Box]) -> Primitive:
+    """Ring, dummy ties and port labels; pins gives the met2 pin of every net."""
+    # RING AND DUMMY TIES
+    # Neighbouring dummies share one met1 plate to the ring at each end. Separate straps wider
+    # than 3 um would leave a notch in the ring's met1 between them that Magic flags as met1.3a.
+    inner, outer = ring_around(canvas, "substrate", ring_margin(canvas.kit))
+    tie_dummies(canvas, row, outer)
+
+    # PORT LABELS
+    return label_ports(canvas, name, nets, pins, inner, outer)
 
 
 def free_tracks(spans: list[tuple[int, int]]) -> list[int]:
@@ -160,9 +176,9 @@ def series_row_primitive(kit: Kit, name: str, w: int, l: int, sequence: list[str
     """One row of res_high_po segments in the order given, each group chained in series, inside a substrate ring.
 
     Every chain runs left to right with its links alternately over the top and the
-    bottom heads, so both of its ports fall on bottom heads and the chain of each
-    group is symmetric about the row centre. The p port leaves to the left and the n
-    port to the right, which gives the inner groups of the mirrored repeats as much
+    bottom heads, so a chain of even count has both of its ports on bottom heads and
+    one of odd count ends on a top head. The p port leaves to the left and the n port
+    to the right, which gives the inner groups of the mirrored repeats as much
     horizontal wire as the outer ones.
     """
     rail, model, canvas, row, matched, letters = start_row(kit, name, w, l, sequence)
@@ -182,7 +198,7 @@ def series_row_primitive(kit: Kit, name: str, w: int, l: int, sequence: list[str
 
     # LINK TRACKS ON MET2
     step = BUS_WIDTH + BUS_GAP
-    depth = 0
+    depth = {}
     for side, pairs in links.items():
         assigned = free_tracks([(first.left, second.right) for first, second in pairs])
         for (first, second), track in zip(pairs, assigned):
@@ -194,23 +210,29 @@ def series_row_primitive(kit: Kit, name: str, w: int, l: int, sequence: list[str
             canvas.box("met2", first.left, y0, second.right, y1)
             strap_to_track(canvas, first, y0, y1)
             strap_to_track(canvas, second, y0, y1)
-        if not side:
-            depth = max(assigned, default=-1) + 1
+        depth[side] = max(assigned, default=-1) + 1
 
     # PORT TRACKS
+    # The n port of a chain of odd count has a track of its own above the top links.
     x0 = min(segment.heads[0].left for segment in matched) - BUS_MARGIN
     x1 = max(segment.heads[0].right for segment in matched) + BUS_MARGIN
+    odd = [letter for letter in letters if len(chains[letter]) % 2]
     pins = {}
     for number, letter in enumerate(letters):
-        y1 = row.bottom - BUS_GAP - (depth + number) * step
+        chain = chains[letter]
+        y1 = row.bottom - BUS_GAP - (depth[0] + number) * step
         y0 = y1 - BUS_WIDTH
-        first, last = chains[letter][0].heads[0], chains[letter][-1].heads[0]
+        n0, n1 = y0, y1
+        if letter in odd:
+            n0 = row.top + BUS_GAP + (depth[1] + odd.index(letter)) * step
+            n1 = n0 + BUS_WIDTH
+        first, last = chain[0].heads[0], chain[-1].heads[len(chain) % 2]
         canvas.box("met2", x0, y0, first.right, y1)
-        canvas.box("met2", last.left, y0, x1, y1)
+        canvas.box("met2", last.left, n0, x1, n1)
         strap_to_track(canvas, first, y0, y1)
-        strap_to_track(canvas, last, y0, y1)
+        strap_to_track(canvas, last, n0, n1)
         pins[f"{letter.lower()}p"] = kdb.Box(x0, y0, x0 + BUS_WIDTH, y1)
-        pins[f"{letter.lower()}n"] = kdb.Box(x1 - BUS_WIDTH, y0, x1, y1)
+        pins[f"{letter.lower()}n"] = kdb.Box(x1 - BUS_WIDTH, n0, x1, n1)
 
     primitive = finish(canvas, row, name, list(pins), pins)
     nodes = {letter: [f"{letter.lower()}p"] + [f"{letter.lower()}{k}" for k in range(1, len(chain))]
@@ -245,3 +267,147 @@ def resistor_array(kit: Kit, name: str, w: int = 1410, l: int = 10000, segments:
     if connection == "series":
         return series_row_primitive(kit, name, w, l, sequence)
     return resistor_row_primitive(kit, name, w, l, sequence)
+
+
+def check_chains(chains) -> list[tuple[str, int]]:
+    """The chains of a string as (letter, count) pairs, or a ValueError that names the bad entry."""
+    if isinstance(chains, (str, bytes)) or not hasattr(chains, "__iter__"):
+        raise ValueError(f"chains = {chains!r} must be a list of (letter, count) pairs")
+    pairs = []
+    for entry in chains:
+        if isinstance(entry, (str, bytes)) or not hasattr(entry, "__len__") or len(entry) != 2:
+            raise ValueError(f"chain {entry!r} is not a (letter, count) pair")
+        letter, count = entry
+        if not (isinstance(letter, str) and len(letter) == 1 and "A" <= letter <= "Z"):
+            raise ValueError(f"chain letter {letter!r} is not a capital letter")
+        if isinstance(count, bool) or not isinstance(count, int):
+            raise ValueError(f"chain {letter}: count {count!r} must be a whole number of segments")
+        if count < 1:
+            raise ValueError(f"chain {letter}: count {count} must be at least 1 segment")
+        if letter in (pair[0] for pair in pairs):
+            raise ValueError(f"chain {letter} is listed twice")
+        pairs.append((letter, count))
+    if len(pairs) < 2:
+        raise ValueError(f"a resistor string matches at least two chains, not {len(pairs)}")
+    odd = [letter for letter, count in pairs if count % 2]
+    if len(odd) > 1:
+        raise ValueError(f"chains {', '.join(odd)} have odd counts; only one chain can take the centre slot")
+    return pairs
+
+
+def string_sequence(chains: list[tuple[str, int]], dummies: int) -> list[str]:
+    """Each chain halved into one block a side of the row centre, first chain outermost, odd unit in the middle."""
+    half, centre = [], []
+    for letter, count in chains:
+        half += [letter] * (count // 2)
+        centre += [letter] * (count % 2)
+    return [DUMMY] * dummies + half + centre + half[::-1] + [DUMMY] * dummies
+
+
+def check_dummies(dummies):
+    if isinstance(dummies, bool) or not isinstance(dummies, int):
+        raise ValueError(f"dummies = {dummies!r} must be a whole number")
+    if dummies < 1:
+        raise ValueError(f"dummies = {dummies}: each end of the row needs at least one dummy segment")
+
+
+def resistor_string(kit: Kit, name: str, w: int, l: int, chains, dummies: int = 1) -> Primitive:
+    """Series chains of unequal counts in one row of res_high_po units, all about one centroid."""
+    pairs = check_chains(chains)
+    check_dummies(dummies)
+    check_size(kit, w, l)
+    return series_row_primitive(kit, name, w, l, string_sequence(pairs, dummies))
+
+
+def head_part(head: kdb.Box, width: int, left: bool) -> kdb.Box:
+    if left:
+        return kdb.Box(head.left, head.bottom, head.left + width, head.top)
+    return kdb.Box(head.right - width, head.bottom, head.right, head.top)
+
+
+def resistor_crossquad(kit: Kit, name: str, w: int = 1410, l: int = 24850, dummies: int = 1) -> Primitive:
+    """Resistors A and B of two units in series, A B over B A, B drawn as A mirrored about the vertical centre line."""
+    check_dummies(dummies)
+    check_size(kit, w, l)
+    rail = kit.device("res_high_po")["body"]
+    model = kit.device("res_high_po")["model"]
+    canvas = new_canvas(kit, name)
+    ends = [DUMMY] * dummies
+
+    # ROWS
+    # rpm, psdm and npc close over the gap between the rows, where the edges of two rpm
+    # boxes would stand closer than rpm.2 allows.
+    lower = draw_resistor_row(canvas, w, l, ends + ["B", "A"] + ends)
+    rise = lower.top - lower.bottom + 3 * BUS_GAP + 2 * BUS_WIDTH
+    upper = draw_resistor_row(canvas, w, l, ends + ["A", "B"] + ends, y_start=rise)
+    for layer in ("rpm", "psdm", "npc"):
+        markers = canvas.region(layer)
+        for piece in (kdb.Region(markers.bbox()) - markers).each():
+            box = piece.bbox()
+            canvas.box(layer, box.left, box.bottom, box.right, box.top)
+
+    # DEVICE NAMES
+    # The numbers run on from the upper row into the lower, so RA1 and RB1 are the upper units.
+    counts: dict[str, int] = {}
+    for segment in upper.segments + lower.segments:
+        key = "D" if segment.group == DUMMY else segment.group
+        counts[key] = counts.get(key, 0) + 1
+        segment.name = f"R{key}{counts[key]}"
+    a1, b1 = upper.segments[dummies:dummies + 2]
+    b2, a2 = lower.segments[dummies:dummies + 2]
+
+    # LINKS BETWEEN THE ROWS
+    # A takes the upper track and B the lower. Each link has one short drop and one that
+    # crosses the other's track, and the drops of B are those of A mirrored, so both links
+    # carry the same met1, via1 and met2.
+    enclosure = max(kit.rule("met1.via1_enclosure"), kit.rule("met2.via1_enclosure"))
+    drop = (a1.heads[0].width() - kit.rule("met1.space")) // 2 // kit.grid * kit.grid
+    if drop < kit.rule("via1.size") + 2 * enclosure:
+        raise ValueError(f"w = {w} nm leaves a head too narrow for the two met1 drops of a cross-quad; "
+                         f"use w = 1410 nm or wider")
+    tracks = {"A": (upper.bottom - BUS_GAP - BUS_WIDTH, upper.bottom - BUS_GAP),
+              "B": (lower.top + BUS_GAP, lower.top + BUS_GAP + BUS_WIDTH)}
+    drops = {"A": (head_part(a1.heads[0], drop, True), head_part(a2.heads[1], drop, True)),
+             "B": (head_part(b1.heads[0], drop, False), head_part(b2.heads[1], drop, False))}
+    for letter, (y0, y1) in tracks.items():
+        high, low = drops[letter]
+        canvas.box("met2", min(high.left, low.left), y0, max(high.right, low.right), y1)
+        strap_to_track(canvas, high, y0, y1)
+        strap_to_track(canvas, low, y0, y1)
+
+    # PORT TRACKS
+    # Each port runs to the side that its unit stands on, for a met2 escape out of that side.
+    x0 = a1.heads[0].left - BUS_MARGIN
+    x1 = b1.heads[0].right + BUS_MARGIN
+    top = (upper.top + BUS_GAP, upper.top + BUS_GAP + BUS_WIDTH)
+    bottom = (lower.bottom - BUS_GAP - BUS_WIDTH, lower.bottom - BUS_GAP)
+    pins = {}
+    for port, head, (y0, y1), left in (("ap", a1.heads[1], top, True), ("an", a2.heads[0], bottom, False),
+                                       ("bp", b1.heads[1], top, False), ("bn", b2.heads[0], bottom, True)):
+        if left:
+            canvas.box("met2", x0, y0, head.right, y1)
+            pins[port] = kdb.Box(x0, y0, x0 + BUS_WIDTH, y1)
+        else:
+            canvas.box("met2", head.left, y0, x1, y1)
+            pins[port] = kdb.Box(x1 - BUS_WIDTH, y0, x1, y1)
+        strap_to_track(canvas, head, y0, y1)
+
+    # RING AND DUMMY TIES
+    # The dummy heads that face the gap between the rows share one plate to the side of the ring.
+    inner, outer = ring_around(canvas, "substrate", ring_margin(kit))
+    tie_dummies(canvas, upper, outer, bottom=False)
+    tie_dummies(canvas, lower, outer, top=False)
+    for high, low in zip(dummy_runs(upper), dummy_runs(lower)):
+        y0, y1 = low[0].heads[1].bottom, high[0].heads[0].top
+        if low[0] is lower.segments[0]:
+            canvas.box("met1", outer.left, y0, low[-1].heads[1].right, y1)
+        else:
+            canvas.box("met1", low[0].heads[1].left, y0, outer.right, y1)
+
+    # PORT LABELS
+    primitive = label_ports(canvas, name, list(pins), pins, inner, outer)
+    nodes = {"RA1": ("ap", "a1"), "RA2": ("a1", "an"), "RB1": ("bp", "b1"), "RB2": ("b1", "bn")}
+    for segment in upper.segments + lower.segments:
+        plus, minus = (rail, rail) if segment.group == DUMMY else nodes[segment.name]
+        primitive.devices.append(Resistor(segment.name, model, plus, minus, rail, w, l, segment.group))
+    return primitive

@@ -135,7 +135,7 @@ other corners.
 | XCOP, XCON | cap_mim_m3_1 | 30.25/30.25 | 16 | C_o |
 | XMOT, XMOA, XMOB | nfet | 1/4, 4/4, 4/4 | 1 | reference OTA |
 | XMOC, XMOD | pfet | 4/4 | 1 | OTA load |
-| XCM | cap_mim_m3_1 | 20/20 | 4 | Miller capacitor, og to pd |
+| XCM | cap_mim_m3_1 | 14.14/14.14 | 8 | Miller capacitor, og to pd |
 | XMR | nfet | 4/4 | 8 | OTA output device |
 | XMPD, XMPA, XMPB | pfet | 10/5 | 8 | reference mirror, 10 units each |
 | XRREF1 to 36 | res_high_po | 1.41/24.85 | 36 in series | reference resistor |
@@ -313,12 +313,169 @@ Every fault of signoff/integrator_sky130.toml is caught in run E, after the cros
 |---|---|---|
 | halved_tail | 12 tail units in place of 24, in the generator and the schematic | spec:ugbw_mhz, 4.91 MHz at slow_hot, two of three corners below 10 MHz |
 | no_compensation_cap | the Miller capacitor array left out of the layout | spec:phase_margin_deg, -43.6 degrees at fast_cold, all three corners |
-| ring_gap | the right side of the ring of opamp_pair_cm left out, the block ring closed | motlay check ring on the op-amp (open substrate ring) |
-| ring_gap_block | the right side of the block ring left out, every part's ring closed | motlay check ring on the op-amp (no closed ring encloses the whole block) |
+| ring_gap | the right side of the ring of integrator_ref_pair left out, the integrator's block ring closed | motlay check ring on the integrator (open substrate ring) |
+| ring_gap_block | the right side of the integrator's block ring left out, every part's ring closed | motlay check ring on the integrator (no closed ring encloses the whole block) |
+| ring_gap_opamp | the right side of the ring of opamp_pair_cm left out, the op-amp's block ring closed | motlay check ring on the op-amp (open substrate ring) |
+| ring_gap_opamp_block | the right side of the op-amp's block ring left out, every part's ring closed | motlay check ring on the op-amp (no closed ring encloses the whole block) |
 
 With the halved tail the extracted op-amp reads 4.91 MHz at slow_hot and
 10.03 MHz at fast_cold in run E, so the fault fails the row at the two corners
 where the intact design passes with the least to spare.
+
+## Integrator layout
+
+motlay/blocks/integrator.py draws motlay_integrator from 25 parts and the
+op-amp, and motlay/blocks/assembly.py puts both blocks together. The assembly
+places the rows of a floorplan from the bottom up, each centred on x = 0,
+draws the block ring, brings every part port up to a met3 grid node, routes
+and labels. The op-amp block is placed whole as one part, drawn mirrored, with
+its own ring and routing. LVS sees it flattened with the rest and matches it
+against the XOA instance of the schematic.
+
+| part | primitive | devices |
+|---|---|---|
+| integrator_opamp | motlay_opamp, mirrored | XOA |
+| integrator_cap | capacitor array, 30.25 um units, 4 x 8 in a ring of dummies | XCOP, XCON |
+| integrator_res_in | resistor cross-quad, A B over B A, two units each | XRIP1/2, XRIN1/2 |
+| integrator_switch_nu, _nz, _nd | one nfet_01v8_lvt 16/0.15, 16 fingers; _nd mirrored | XSNU, XSNZ, XSND |
+| integrator_driver_n, _p | bank, nfet 0.5/0.15 and pfet 1/0.15 | XIUN, XIDN, XIZN, XIUP, XIDP, XIZP |
+| integrator_switch_pd, _pz, _pu | one pfet_01v8_lvt 8/0.35; _pu mirrored | XSPD, XSPZ, XSPU |
+| integrator_dac_cascode | pfet 10/0.25, 20 fingers | XMDC |
+| integrator_dac_p1, _p2 | pfet 10/5 row, XMDP halves outside, XMPA, XMPB and XMPD inside | XMDP, XMPD, XMPA, XMPB |
+| integrator_dac_n1, _n2 | nfet 10/10 row, XMDN halves outside, XMND inside | XMDN, XMND |
+| integrator_res_ref | resistor string of 36, 20, 10, 10, 10, 2 and 1 units | XRREF, XRND, XRPD, XRPA, XRPB, XRDN, XRDP |
+| integrator_res_filter | resistor array, 0.35 x 50 um, 4 in series | XRFP, XRFN |
+| integrator_cap_miller | capacitor array, 14.14 um units, 2 x 4 | XCM |
+| integrator_ref_pair, _load, _sink, _tail | pair 2/4, bank pfet 2/4, bank nfet 4/4, one nfet 1/4 | XMOA/B, XMOC/D, XMR, XMOT |
+
+Each resistor of R_in, the reference and the degeneration is the one
+1.41 x 24.85 um unit. The cross-quad puts the two units of each R_in on a
+diagonal, so the two resistors share a centroid and the drawing of one is the
+mirror image of the other. The reference string places every chain
+symmetric about the row centre, with RDP's single unit in the centre slot, so
+every chain has its centroid there. The two rows of each DAC bank hold the
+same devices, so the reference device of each mirror shares the centroid of
+its DAC device. The schematic was revised to what is drawn. XCM became eight
+14.14 um units, the same plate area as four 20 um units, because a
+capacitor array needs two groups of at least four units, and the 75 dummy
+devices of the parts are listed, written by `motlay dummies
+motlay_integrator --kit sky130` and held equal to it by a test.
+
+### Floorplan
+
+![motlay_integrator floorplan](motlay_integrator_sky130.png)
+
+The picture is drawn from build/sky130/gds/motlay_integrator.gds by
+`python doc/floorplan.py GDS PNG`. The rows are, from the bottom, the op-amp,
+the integrating capacitors, R_in, the sink switches, the switch drivers, the
+source switches, the source cascode, the two DAC source rows, the two DAC sink
+rows, the reference string with the filter resistors and the Miller
+capacitor, and the reference OTA. The summing nodes, R_in, C_o and the
+switches are mirror images about x = 0.
+
+### Router
+
+sump and sumn, outp and outn are routed as pairs, each net the mirror image of
+the other about x = 0, and the escapes of the parts on those nets are placed
+as mirror images too. The op-amp's outputs have a pair of grid nodes that are
+mirror images in the mirrored op-amp, so outp and outn route as a pair all the
+way. Its inputs have one grid node each, which are not mirror images, so
+sump and sumn are routed as a pair between R_in, C_o and the switches, and
+each is then joined to its op-amp input by a leg of its own (design review
+L4). inp and inn have one stub each, on R_in, which carries the port label.
+
+No block wire runs over a resistor body. The router takes the bodies of
+R_in, the reference string, the filter resistors and the op-amp as keep-outs
+on met3 and met4, and a test checks the drawn metal. vdd and vss are routed
+400 nm wide. The block draws at most 284 uA from vdd (supply_ua at
+fast_cold on the schematic), which is 0.71 mA per um of met3 or met4 width.
+A wider supply does not route today: 700 and 1000 nm have no room at the vss
+pin of the sink switch row, and the router allows no width between 400 and
+700 nm at a 700 nm pitch.
+
+The router's figures for this block, from `motlay build --kit sky130
+motlay_integrator` on 2026-12-23 (eight cores, one used):
+
+| figure | value |
+|---|---|
+| parts, pins | 26, 153 |
+| routed nets (two or more pins) | 31 |
+| vias (via3 sites) | 161 |
+| wire length | 12502 um |
+| rip-ups | 0 of 60 allowed |
+| grid nodes expanded | 1569739 |
+| routing time | 45 s |
+| block size | 380.5 x 959.0 um |
+
+### Area
+
+The table is generated by `python doc/area.py --kit sky130 motlay_integrator`
+from the built GDS. Device area is gate (diffusion under poly), MiM plate and
+resistor body, counted on each part's own cell, dummies included.
+
+Generated by `python doc/area.py --kit sky130 motlay_integrator` from build/sky130/gds/motlay_integrator.gds
+
+| Part | Device (um^2) | Placed (um^2) | Placed / device |
+|---|---:|---:|---:|
+| integrator_opamp (block) | 15,896.86 | 98,677.61 | 6.2 |
+| integrator_cap | 54,903.75 | 66,035.41 | 1.2 |
+| integrator_res_in | 280.31 | 543.89 | 1.9 |
+| integrator_switch_nu | 43.20 | 232.66 | 5.4 |
+| integrator_switch_nz | 43.20 | 232.66 | 5.4 |
+| integrator_switch_nd | 43.20 | 232.66 | 5.4 |
+| integrator_switch_pd | 8.40 | 59.39 | 7.1 |
+| integrator_switch_pz | 8.40 | 59.39 | 7.1 |
+| integrator_switch_pu | 8.40 | 59.39 | 7.1 |
+| integrator_dac_p1 | 3,300.00 | 6,567.76 | 2.0 |
+| integrator_dac_p2 | 3,300.00 | 6,567.76 | 2.0 |
+| integrator_dac_cascode | 55.00 | 213.76 | 3.9 |
+| integrator_dac_n1 | 2,800.00 | 4,749.22 | 1.7 |
+| integrator_dac_n2 | 2,800.00 | 4,749.22 | 1.7 |
+| integrator_res_ref | 3,188.50 | 5,809.08 | 1.8 |
+| integrator_res_filter | 175.00 | 457.77 | 2.6 |
+| integrator_cap_miller | 4,798.55 | 7,046.43 | 1.5 |
+| integrator_ref_pair | 64.00 | 304.87 | 4.8 |
+| integrator_ref_load | 48.00 | 232.71 | 4.8 |
+| integrator_ref_sink | 160.00 | 424.22 | 2.7 |
+| integrator_ref_tail | 12.00 | 89.28 | 7.4 |
+| integrator_driver_p | 1.80 | 81.58 | 45.3 |
+| integrator_driver_n | 0.90 | 74.21 | 82.5 |
+| **Total** | **91,939.47** | **203,500.94** | **2.2** |
+
+- Block bbox: 380.47 x 959.02 um = 364,880.24 um^2
+- Sum of placed part areas: 203,500.94 um^2
+- Sum of drawn device areas: 91,939.47 um^2
+- Block area / device area: 4.0
+
+The block is 4.0 times its drawn device area, against an aim of three. The
+capacitor array (1.2) and the DAC banks (1.7 to 2.0) are dense. The rest is
+set by the op-amp's own 6.2 and by the single column of rows centred on the
+axis: every row is as wide as the widest part (the capacitor array and the
+op-amp), so the narrow rows of switches, drivers and R_in leave most of their
+width empty. A second column beside the op-amp for the DAC banks and the
+reference would take back most of it.
+
+### Sign-off
+
+`signoff run signoff/integrator_layout_sky130.toml` (named
+integrator_sky130-layout) passes DRC (the kit's KLayout deck and Magic's full
+rules), LVS with pins and sizes, and extraction on motlay_opamp and
+motlay_integrator, and both ring faults are caught on the integrator. The
+integrator is extracted with parasitics "c". With "rc" its netlist held
+89,500 elements and one run of the integrator bench spent nine minutes in its
+first operating point. Both layout checks pass on the integrator in `make`,
+with every matched group (R_in against R_in, C_o against C_o, the DAC
+mirrors, the reference string's chains) on one centroid.
+
+The integrator's rows stay on the schematic in
+signoff/integrator_sky130.toml for now. A run of the integrator bench on the
+extracted block (1,055 devices, each finger its own instance, against about
+150 instances with m= in the schematic) takes about half an hour on one core,
+so the whole configuration with its 30 samples would take hours, and the
+bench reads devices by name (the R_t formula's gm and gmbs), which the
+extracted netlist renumbers, so every run of it is void there. Both are the
+work of Step 7. The figures that the three corner runs printed on the
+extracted block are in "Rows after extraction" below.
 
 ## Operating points
 
