@@ -941,7 +941,7 @@ Two cores leave 3 minutes of the 60, and the sg13g2 configuration has no room.
 
 The integrator layout (commit 8e73be3) took a clean clone with an empty HOME
 to 74.8 minutes on two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-23,
-green, 132 minutes of CPU time), past the 60 minute limit:
+green, 134 minutes of CPU time), past the 60 minute limit:
 
 | step | two cores, 8e73be3 |
 |---|---|
