@@ -3,9 +3,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 KITS := sky130
 
-.PHONY: all build check test clean
+.PHONY: all build check netlists test clean
 
-all: build check
+all: build check netlists
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -23,8 +23,14 @@ check: build
 		$(PY) -m motlay check ring --kit $$kit build/$$kit/gds/*.gds || exit 1; \
 	done
 
+# The integrator is simulated from Magic's extraction with the parallel fingers of each
+# device merged into one line, which runs as fast as the schematic.
+netlists: build
+	signoff extract -D integrator_netlist= --out build/sky130/magic/log --to build/sky130/magic signoff/integrator_sky130.toml motlay_integrator
+	$(PY) -m motlay merge --kit sky130 build/sky130/magic/motlay_integrator.spice build/sky130/extracted/motlay_integrator.spice
+
 test: $(PY)
-	$(PY) -m pytest -q -n auto
+	$(PY) -m pytest -q -n auto --dist loadgroup
 
 clean:
 	rm -rf build

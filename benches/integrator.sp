@@ -16,6 +16,7 @@ Vpar4 par_vfs 0 {vfs}
 Vpar5 par_fpsrr 0 {fpsrr}
 Vpar6 par_vcm 0 {vcm}
 Vpar7 par_vdd 0 {vdd}
+Vpar8 par_mismatch 0 {MC_MM_SWITCH}
 Ibias vdd ibias 5u
 
 * DIFFERENTIAL INPUT
@@ -71,28 +72,28 @@ set vfs = $&v(par_vfs)
 set fpsrr = $&v(par_fpsrr)
 set vcm = $&v(par_vcm)
 set vdd = $&v(par_vdd)
+set mismatch = $&v(par_mismatch)
 let outp_offset_mv = 1000*(v(outp) - $vcm)
 let outn_offset_mv = 1000*(v(outn) - $vcm)
 print outp_offset_mv outn_offset_mv
 
-* DAC CURRENTS AND DEVICE PARAMETERS
+* DAC CURRENTS
 * In the up state the sink draws I_fb from sump and the source pushes it into
 * sumn. The inductors return it, less what R_in carries at the DC offset.
 let isink = i(lp) + i(vip)
 set isink = $&isink
 let isource = -i(ln) - i(vin)
 set isource = $&isource
-set gm1 = $&@m.xdut.xoa.xm1.msky130_fd_pr__nfet_01v8[gm]
-let gload = @m.xdut.xoa.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xdut.xoa.xm3c.msky130_fd_pr__pfet_01v8[gm]
-set gload = $&gload
-set gmsource = $&@m.xdut.xmdp.msky130_fd_pr__pfet_01v8[gm]
-set gbsource = $&@m.xdut.xmdp.msky130_fd_pr__pfet_01v8[gmbs]
-set gmsink = $&@m.xdut.xmdn.msky130_fd_pr__nfet_01v8[gm]
-set gbsink = $&@m.xdut.xmdn.msky130_fd_pr__nfet_01v8[gmbs]
 let rsource = ($vdd - v(xdut.dps))/$isource
 set rsource = $&rsource
 let rsink = v(xdut.dns)/$isink
 set rsink = $&rsink
+
+* DEVICE CONDUCTANCES
+* Extraction renumbers the devices, so gm and gmbs of every transistor go to a
+* file, and benches/integrator_post.py picks those of the R_t formula by their
+* terminal nets.
+show m : gm gmbs > devices.txt
 
 * NOISE
 * ngspice's inoise_total runs one grid step past the last point of a dec sweep,
@@ -141,22 +142,16 @@ print psrr_db
 alter @vdd[acmag] = 0
 alter @vd[acmag] = 1
 
-* FIGURES FROM THE OPERATING POINT
-* R_eq takes gamma = 2/3 for the pair and the loads. A degenerated DAC device,
-* its body on a rail, has G_eq = (gamma gm + (gm + gmb)^2 R_s)/(1 + (gm + gmb) R_s)^2.
-let req = 2*(2/3)*(1/$gm1)*(1 + $gload/$gm1)
-let gsource = ((2/3)*$gmsource + ($gmsource + $gbsource)^2*$rsource)/(1 + ($gmsource + $gbsource)*$rsource)^2
-let gsink = ((2/3)*$gmsink + ($gmsink + $gbsink)^2*$rsink)/(1 + ($gmsink + $gbsink)*$rsink)^2
-let rt_formula = $rinp + $rinn + req + $rinp^2*gsink + $rinn^2*gsource
-let rt_noise = $sdiff/$fourkt
-let rt_error_pct = 100*abs(rt_noise/rt_formula - 1)
+* TERMS OF R_t
+* benches/integrator_post.py sets the noise against the formula.
+echo "sdiff fourkt rinp rinn rsource rsink" > rt_terms.txt
+echo "$sdiff $fourkt $rinp $rinn $rsource $rsink" >> rt_terms.txt
+
+* FULL-SCALE CURRENT
 let fs_error_pct = 100*max(abs($isink*$rinp/$vfs - 1), abs($isource*$rinn/$vfs - 1))
-let rt_noise_kohm = rt_noise/1k
-let rt_formula_kohm = rt_formula/1k
-let req_kohm = req/1k
 let ifb_ua = 1e6*($isink + $isource)/2
 let rin_kohm = ($rinp + $rinn)/2k
-print rt_error_pct rt_noise_kohm rt_formula_kohm req_kohm fs_error_pct ifb_ua rin_kohm
+print fs_error_pct ifb_ua rin_kohm
 
 * TIME CONSTANT
 * |v(out)/v(in)| falls through 1 at 1/(2 pi R_in C_o).
@@ -183,25 +178,29 @@ print supply_ua
 * FULL-SCALE TRANSIENT
 * A full-scale sine at fs/128 for one period. Each output takes 0.375 V steps
 * near the peaks, where the common-mode sense must stay linear.
-alterparam amp=$vfs
-reset
-let tsettle = 8/$fs
-let tstop = 136/$fs
-set tsettle = $&tsettle
-set tstop = $&tstop
-tran 0.5n $tstop
-let cm = (v(outp) + v(outn))/2 - $vcm
-meas tran cmmax max cm from=$tsettle to=$tstop
-meas tran cmmin min cm from=$tsettle to=$tstop
-let cm_error_mv = 1000*max(abs(cmmax), abs(cmmin))
-meas tran spmax max v(sump) from=$tsettle to=$tstop
-meas tran spmin min v(sump) from=$tsettle to=$tstop
-meas tran snmax max v(sumn) from=$tsettle to=$tstop
-meas tran snmin min v(sumn) from=$tsettle to=$tstop
-meas tran swing max v(outp) from=$tsettle to=$tstop
-let sum_excursion_mv = 1000*max(max(abs(spmax - $vcm), abs(spmin - $vcm)), max(abs(snmax - $vcm), abs(snmin - $vcm)))
-let outp_peak_v = swing
-print cm_error_mv sum_excursion_mv outp_peak_v
+* No sample row reads it, so a mismatch sample leaves it out.
+if $mismatch = 0
+  alterparam amp=$vfs
+  reset
+  let tsettle = 8/$fs
+  let tstop = 136/$fs
+  set tsettle = $&tsettle
+  set tstop = $&tstop
+  tran 0.5n $tstop
+  let cm = (v(outp) + v(outn))/2 - $vcm
+  meas tran cmmax max cm from=$tsettle to=$tstop
+  meas tran cmmin min cm from=$tsettle to=$tstop
+  let cm_error_mv = 1000*max(abs(cmmax), abs(cmmin))
+  meas tran spmax max v(sump) from=$tsettle to=$tstop
+  meas tran spmin min v(sump) from=$tsettle to=$tstop
+  meas tran snmax max v(sumn) from=$tsettle to=$tstop
+  meas tran snmin min v(sumn) from=$tsettle to=$tstop
+  meas tran swing max v(outp) from=$tsettle to=$tstop
+  let sum_excursion_mv = 1000*max(max(abs(spmax - $vcm), abs(spmin - $vcm)), max(abs(snmax - $vcm), abs(snmin - $vcm)))
+  let outp_peak_v = swing
+  print cm_error_mv sum_excursion_mv outp_peak_v
+end
+
 .endc
 
 .end

@@ -65,6 +65,22 @@ def dummies(args) -> int:
     return 0
 
 
+def merge(args) -> int:
+    from motlay.netlist import merge as merge_netlist
+
+    kit = kits.load(args.kit)
+    source = Path(args.netlist)
+    if not source.is_file():
+        raise ValueError(f"no netlist at {source}")
+    merged = merge_netlist(kit, source.read_text())
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(merged.text)
+    print(f"{out}: {merged.devices_in} devices in {merged.devices_out} lines, "
+          f"{merged.capacitors_in} capacitors in {merged.capacitors_out}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="motlay")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -83,6 +99,12 @@ def main(argv=None) -> int:
     dummies_parser.add_argument("block")
     dummies_parser.add_argument("--kit", required=True)
     dummies_parser.set_defaults(run=dummies)
+    merge_parser = commands.add_parser(
+        "merge", help="write an extracted netlist with its parallel devices and capacitors merged")
+    merge_parser.add_argument("netlist")
+    merge_parser.add_argument("out")
+    merge_parser.add_argument("--kit", required=True)
+    merge_parser.set_defaults(run=merge)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

@@ -19,6 +19,7 @@ class Kit:
     rule_names: dict[str, str]
     devices: dict[str, dict]
     router: dict = field(default_factory=dict)
+    netlist: dict = field(default_factory=dict)
 
     def rule(self, role: str) -> int:
         try:
@@ -78,4 +79,5 @@ def load(name: str) -> Kit:
         rule_names=rule_names,
         devices=data.get("devices", {}),
         router=data.get("router", {}),
+        netlist=data.get("netlist", {}),
     )

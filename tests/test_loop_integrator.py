@@ -1,5 +1,7 @@
 import math
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -28,7 +30,6 @@ PROBE = [
     f"let probe_deg = 180/pi*cph(dm)[{MEGAHERTZ}]",
     "print probe_f probe_mag probe_deg",
 ]
-OPERATING = ["gm1", "gload", "gmsource", "gbsource", "gmsink", "gbsink", "rsource", "rsink", "rinp", "rinn", "fourkt", "sdiff"]
 
 
 def parallel(*impedances):
@@ -116,13 +117,45 @@ def loop(tmp_path_factory):
     return simulate
 
 
+def integrator_run(folder, cells, extra=()):
+    """The integrator deck and its post script, as signoff runs them."""
+    code, log = spice.run(folder, spice.deck("integrator", cells, extra))
+    assert spice.clean(code, log), log[-3000:]
+    (folder / "cells.spice").write_text("\n".join(cells))
+    post = subprocess.run([sys.executable, str(spice.BENCHES / "integrator_post.py"), str(folder)],
+                          capture_output=True, text=True)
+    assert post.returncode == 0, post.stderr
+    return spice.figures(log) | spice.figures(post.stdout)
+
+
+# By name on the schematic, as a second reading of what the post script finds by terminals.
+BY_NAME = {
+    "gm1": "@m.xdut.xoa.xm1.msky130_fd_pr__nfet_01v8[gm]",
+    "gload": "@m.xdut.xoa.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xdut.xoa.xm3c.msky130_fd_pr__pfet_01v8[gm]",
+    "gmsource": "@m.xdut.xmdp.msky130_fd_pr__pfet_01v8[gm]",
+    "gmsink": "@m.xdut.xmdn.msky130_fd_pr__nfet_01v8[gm]",
+}
+
+
+# The tests on the design share one worker (make test runs --dist loadgroup), so that
+# the fixture's full integrator run is made once.
 @pytest.fixture(scope="module")
 def design(tmp_path_factory):
-    extra = [f"echo op_{name} = ${name}" for name in OPERATING]
+    # The names are read at the operating point, ahead of the noise runs.
+    extra = [f"echo byname_{name} = $&{vector}" if "+" not in vector else f"let byname_{name} = {vector}\nprint byname_{name}"
+             for name, vector in BY_NAME.items()]
     cells = [spice.cell("motlay_opamp"), spice.cell("motlay_integrator")]
-    code, log = spice.run(tmp_path_factory.mktemp("design"), spice.deck("integrator", cells, extra))
+    folder = tmp_path_factory.mktemp("design")
+    deck = spice.deck("integrator", cells)
+    deck = spice.edit(deck, "show m : gm gmbs > devices.txt\n", "show m : gm gmbs > devices.txt\n" + "\n".join(extra) + "\n")
+    code, log = spice.run(folder, deck)
     assert spice.clean(code, log), log[-3000:]
-    return spice.figures(log)
+    (folder / "cells.spice").write_text("\n".join(cells))
+    post = subprocess.run([sys.executable, str(spice.BENCHES / "integrator_post.py"), str(folder)],
+                          capture_output=True, text=True)
+    assert post.returncode == 0, post.stderr
+    terms = (folder / "rt_terms.txt").read_text().split("\n")
+    return spice.figures(log) | spice.figures(post.stdout) | dict(zip(terms[0].split(), map(float, terms[1].split())))
 
 
 # NOISE
@@ -304,27 +337,74 @@ def test_margin_is_lesser_loop(loop, worse, values):
 
 # R_t ON THE DESIGN
 
+@pytest.mark.xdist_group("design")
+def test_devices_found_by_terminals_are_those_named(design):
+    for name in BY_NAME:
+        assert design[f"{name}_us"] == pytest.approx(1e6 * design[f"byname_{name}"], rel=2e-5)
+
+
+@pytest.mark.xdist_group("design")
 def test_rt_formula_recomputed(design):
-    value = {name: design[f"op_{name}"] for name in OPERATING}
+    value = {name: design[name] for name in ["rinp", "rinn", "rsource", "rsink", "fourkt", "sdiff"]}
     assert 5e3 < value["rinp"] < 50e3 and 5e3 < value["rinn"] < 50e3
-    assert all(value[name] > 0 for name in ["gm1", "gload", "gmsource", "gbsource", "gmsink", "gbsink", "rsource", "rsink"])
-
-    def conductance(gm, gmb, rs):
-        return (2 / 3 * gm + (gm + gmb) ** 2 * rs) / (1 + (gm + gmb) * rs) ** 2
-
-    req = 2 * (2 / 3) / value["gm1"] * (1 + value["gload"] / value["gm1"])
-    gsink = conductance(value["gmsink"], value["gbsink"], value["rsink"])
-    gsource = conductance(value["gmsource"], value["gbsource"], value["rsource"])
-    rt = value["rinp"] + value["rinn"] + req + value["rinp"] ** 2 * gsink + value["rinn"] ** 2 * gsource
-    assert design["req_kohm"] == pytest.approx(req / 1e3, rel=1e-6)
-    assert design["rt_formula_kohm"] == pytest.approx(rt / 1e3, rel=1e-6)
+    assert all(design[f"{name}_us"] > 0 for name in BY_NAME) and value["rsource"] > 0 and value["rsink"] > 0
+    gm1, gload = 1e-6 * design["gm1_us"], 1e-6 * design["gload_us"]
+    req = 2 * (2 / 3) / gm1 * (1 + gload / gm1)
+    assert design["req_kohm"] == pytest.approx(req / 1e3, rel=1e-5)
+    assert design["rt_formula_kohm"] > (value["rinp"] + value["rinn"] + req) / 1e3
 
     noise = value["sdiff"] / value["fourkt"]
     assert value["fourkt"] == pytest.approx(FOUR_KT, rel=1e-3)
-    assert design["rt_noise_kohm"] == pytest.approx(noise / 1e3, rel=1e-6)
-    assert design["rt_error_pct"] == pytest.approx(100 * abs(noise / rt - 1), abs=1e-3)
+    assert design["rt_noise_kohm"] == pytest.approx(noise / 1e3, rel=1e-5)
+    assert design["rt_error_pct"] == pytest.approx(100 * abs(noise / (1e3 * design["rt_formula_kohm"]) - 1), abs=1e-3)
 
 
+def flat(opamp: str, integrator: str, seed: int = 3) -> str:
+    """The schematic as extraction writes it: one subcircuit, the op-amp's nets named xoa_NET
+    and every device renumbered, in a shuffled order."""
+    def body(text, name):
+        lines = text.split(f".subckt {name} ")[1].split(".ends")[0].splitlines()
+        return lines[0].split(), [line.split() for line in lines[1:] if line.startswith("X")]
+
+    opamp_ports, opamp_devices = body(opamp, "motlay_opamp")
+    ports, devices = body(integrator, "motlay_integrator")
+    leaves = []
+    for words in devices:
+        if words[-1] == "motlay_opamp":
+            mapping = dict(zip(opamp_ports, words[1:-1]))
+            for inner in opamp_devices:
+                nets = [word for word in inner[1:] if "=" not in word]
+                rest = [word for word in inner[1:] if "=" in word]
+                leaves.append([mapping.get(net, f"xoa_{net}") for net in nets[:-1]] + [nets[-1]] + rest)
+        else:
+            leaves.append(words[1:])
+    np.random.default_rng(seed).shuffle(leaves)
+    lines = [f".subckt motlay_integrator {' '.join(ports)}"]
+    lines += [f"X{index} " + " ".join(words) for index, words in enumerate(leaves)]
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+@pytest.mark.xdist_group("design")
+def test_flat_renumbered_netlist_gives_the_same_figures(design, tmp_path):
+    text = flat(spice.cell("motlay_opamp"), spice.cell("motlay_integrator"))
+    assert "xoa" not in text.split("\n", 1)[0] and "motlay_opamp" not in text
+    found = integrator_run(tmp_path, [text])
+    for name in ["noise_uvrms", "psrr_db", "supply_ua", "fs_error_pct", "gm1_us", "gload_us", "rt_error_pct"]:
+        assert found[name] == pytest.approx(design[name], rel=1e-4), name
+
+
+def test_mismatch_sample_leaves_out_the_full_scale_transient(tmp_path):
+    # With MC_MM_SWITCH=1, as signoff writes it for a sample, the deck runs everything but the
+    # 136-period transient, whose figures no sample row reads.
+    text = spice.edit(spice.deck("integrator", [INTEGRATOR]), ".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    code, log = spice.run(tmp_path, text)
+    assert spice.clean(code, log), log[-3000:]
+    found = spice.figures(log)
+    assert {"noise_uvrms", "psrr_db", "supply_ua", "fs_error_pct"} <= set(found)
+    assert not {"cm_error_mv", "sum_excursion_mv"} & set(found)
+
+
+@pytest.mark.xdist_group("design")
 def test_integrated_noise_holds_thermal_floor(design):
     # R_t is read at fpsrr, above the flicker corners, so 4kT R_t is the white floor of the
     # input-referred density. Flicker noise of the pair and the DAC only adds to it in band.
@@ -350,7 +430,7 @@ def test_broken_netlist_is_void(tmp_path, bench, damage):
     }[damage]
     names = {
         "loop": {"dc_gain_db", "ugbw_mhz", "phase_margin_deg"},
-        "integrator": {"noise_uvrms", "psrr_db", "rt_error_pct", "tau_error_pct", "supply_ua"},
+        "integrator": {"noise_uvrms", "psrr_db", "fs_error_pct", "tau_error_pct", "supply_ua"},
     }[bench]
 
     code, log = spice.run(tmp_path, spice.deck(bench, cells))

@@ -27,8 +27,8 @@ ISINK sump vss {ifb}
 ISOURCE vss sumn {ifbsrc}
 
 * OPERATING-POINT PROBES
-* The bench reads gm of XMDP and XMDN and the voltages at dps and dns. Every
-* terminal is held by an ideal source, so their noise never reaches the outputs.
+* The bench reads the voltages at dps and dns and lists gm of every transistor.
+* Every terminal is held by an ideal source, so their noise never reaches the outputs.
 VLOCAL local vss 1.8
 VDPS local dps 0.25
 VDACP dps dacp 0.8
@@ -51,7 +51,7 @@ EOP outp vcm inp inn 5e5
 EON outn vcm inn inp 5e5
 
 * OPERATING-POINT PROBES
-* The bench reads gm of XM1, XM3 and XM3C for R_eq. Isolated, as in the integrator.
+* Transistors for the bench's device list, isolated as in the integrator.
 VLOCAL local vss 1.8
 VG1 g1 vss 0.8
 VD1 d1 vss 0.9

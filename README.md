@@ -36,7 +36,7 @@ The integrator has a layout too. motlay/blocks/integrator.py lists its parts and
 
 ## Set-up
 
-    make         # creates .venv when missing, builds every GDS and netlist into build/ and runs both layout checks on them
+    make         # creates .venv when missing, builds every GDS and netlist into build/, runs both layout checks on them and writes the integrator's merged extracted netlist
     make test    # runs pytest in the same environment, on every core (pytest-xdist)
 
 The kits are read from `$PDK_ROOT` (sky130A, and ihp-sg13g2 once that kit table exists). The flow uses ngspice 45, Magic 8.3, netgen and KLayout, which must be on PATH.
@@ -45,7 +45,7 @@ The kits are read from `$PDK_ROOT` (sky130A, and ihp-sg13g2 once that kit table 
 
 Sign-off is the `signoff` command, a tool this project needs but does not contain. `signoff run signoff/primitives_sky130.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, and our benches on the extracted netlists at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending with its reason. Its fault ring_gap plants tests/faults/ring_gap.patch, which leaves one side out of the n-well ring of one cell (mirror_pfet_1to4), and ring_gap_all plants tests/faults/ring_gap_all.patch, which leaves one side out of every ring. The ring check must fail on both.
 
-`signoff run signoff/integrator_sky130.toml` signs off the op-amp layout (DRC, LVS, extraction with "rc") and judges the loop rows on the extracted op-amp at the three corners and over 30 mismatch samples, while the integrator's rows are held on its schematic. Its faults halved_tail and no_compensation_cap plant tests/faults/halved_tail.patch and tests/faults/no_compensation_cap.patch, which must fail the unity-gain bandwidth and the phase margin rows. Its faults ring_gap_opamp and ring_gap_opamp_block plant tests/faults/ring_gap_part.patch, which opens one side of the ring of one part (opamp_pair_cm) inside the closed block ring, and tests/faults/ring_gap_block.patch, which opens one side of the block ring around closed part rings. `signoff run signoff/integrator_layout_sky130.toml` (named integrator_sky130-layout) signs off the integrator's layout: DRC, LVS with pins and sizes and extraction (with "c") on both cells, and the faults ring_gap and ring_gap_block, which plant tests/faults/ring_gap_integrator_part.patch (one side of the ring of integrator_ref_pair) and tests/faults/ring_gap_integrator_block.patch (one side of the integrator's block ring). The ring check must fail on all four. The integrator's rows have no bench in that configuration, because one run of the integrator bench on the extracted block takes 15 to 17 minutes on one core, and they stand in signoff/pending. Because signoff judges the extracted op-amp, .ci/run also runs `signoff sim signoff/integrator_sky130.toml BENCH --schematic --samples 0` for every bench, which holds the schematic to the same rows at the three corners and exits 1 on a miss. The sample rows are judged by the signoff run itself.
+`signoff run signoff/integrator_sky130.toml` signs off both layouts, the op-amp and the integrator (DRC, LVS with pins and sizes, extraction), and judges every row of the specification on the extracted netlists at the three corners and over 30 mismatch samples: the loop rows on the op-amp extracted with "rc", and the integrator's rows on the integrator extracted with "c". `make` writes the integrator's netlist from Magic's extraction (`signoff extract`) with the parallel fingers of each device merged into one line by `motlay merge`, which simulates as fast as the schematic, and signoff checks that netlist against the schematic and Magic's capacitance. benches/integrator_post.py finds the transistors of the R_t formula by their terminal nets, because extraction renumbers them. Its faults halved_tail and no_compensation_cap plant tests/faults/halved_tail.patch and tests/faults/no_compensation_cap.patch, which must fail the unity-gain bandwidth and the phase margin rows. Its faults ring_gap_opamp and ring_gap_opamp_block plant tests/faults/ring_gap_part.patch, which opens one side of the ring of one part (opamp_pair_cm) inside the closed block ring, and tests/faults/ring_gap_block.patch, which opens one side of the block ring around closed part rings. ring_gap and ring_gap_block plant the same gaps in the integrator, with tests/faults/ring_gap_integrator_part.patch (one side of the ring of integrator_ref_pair) and tests/faults/ring_gap_integrator_block.patch (one side of the integrator's block ring). The ring check must fail on all four. Because signoff judges the extracted netlists, .ci/run also runs `signoff sim signoff/integrator_sky130.toml BENCH --schematic --samples 0` for every bench, which holds the schematic to the same rows at the three corners and exits 1 on a miss. The sample rows are judged by the signoff run itself.
 
 The specification's ranges (ss or ff, 1.62 to 1.98 V, -40 to 125 C, passives low or high) allow six corner crossings beyond its three corners. signoff/crossings_sky130.toml and signoff/crossings_primitives_sky130.toml hold them with the locked limits, and `benches/review/crossings` runs each block's shortest bench at every crossing, outside CI. `signoff run signoff/integrator_crossings_sky130.toml` (named integrator_sky130-crossings) holds the integrator's rows at ss, -40 C and 1.62 V with the passives high and low, and the loop rows at the two crossings with the least margin, in CI. Its rows carry the specification's limits, and tests/test_crossings.py holds them equal to the locked ones.
 

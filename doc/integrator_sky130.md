@@ -254,7 +254,27 @@ that has another net's stub one node away.
 
 ### Loop rows after extraction
 
-The extracted column is the whole `signoff run signoff/integrator_sky130.toml`
+The op-amp is now extracted with parasitics "c". Run K is the whole `signoff
+run signoff/integrator_sky130.toml` of 2026-12-24 with the op-amp extracted
+with "rc" (its spec group ran whole, and it was stopped in the faults), and
+run L the same configuration with "c", which passed whole. Wire resistance
+raises the loop figures, because it shields part of the wiring capacitance
+(3,168 fF in both netlists) from the nodes it loads, so "c" reads the
+bandwidth and the margin lower at every corner. The DC gain reads 0.05 dB
+higher, against a margin of 3.9 dB. A loop run takes 2.4 s on the "c"
+netlist and about 62 s on the "rc" one.
+
+| row | parasitics | tt | slow_hot | fast_cold | worst of 30 samples |
+|---|---|---|---|---|---|
+| dc_gain_db | "rc", run K | 65.55 | 63.90 | 66.62 | 65.21 |
+| | "c", run L | 65.61 | 63.95 | 66.67 | 65.27 |
+| ugbw_mhz | "rc", run K | 15.15 | 10.56 | 20.51 | 14.64 |
+| | "c", run L | 14.65 | 10.28 | 19.73 | 14.19 |
+| phase_margin_deg | "rc", run K | 70.4 | 75.2 | 62.0 | 69.3 |
+| | "c", run L | 68.5 | 74.7 | 60.3 | 67.3 |
+
+The table below is from before this change. Its extracted column is the whole
+`signoff run signoff/integrator_sky130.toml`
 of 2026-12-23 after the crossing mends, on the op-amp layout with parasitics
 "rc" (run E). The schematic column is `signoff sim
 signoff/integrator_sky130.toml loop --schematic --samples 0` of the same day
@@ -307,12 +327,12 @@ minutes a run on eight busy cores against about one minute with them.
 
 ### Faults
 
-Every fault of signoff/integrator_sky130.toml is caught in run E, after the crossing mends, with the figures below. The halved_tail and no_compensation_cap faults were caught in run C as well. All four faults, the two ring faults among them, are caught in `signoff run signoff/integrator_sky130.toml --only faults` of 2026-12-23 after the ring check was mended, with the same figures for the first two. The two ring faults on the op-amp are now named ring_gap_opamp and ring_gap_opamp_block. ring_gap and ring_gap_block plant the same gaps in the integrator (a side of the ring of integrator_ref_pair, a side of the integrator's block ring) and belong to signoff/integrator_layout_sky130.toml, whose run of 2026-12-23 on the layout of commit 8e73be3 caught both. On the part fault the check reads an open substrate ring on vss around 8 devices, and on the block fault an open ring around 1,027 devices and no closed ring around the whole block.
+Every fault of signoff/integrator_sky130.toml is caught in run L, with both cells drawn and extracted with "c". halved_tail reads 4.86 MHz at slow_hot, and every corner falls below 10 MHz (at most 9.90 MHz). no_compensation_cap reads -41.8 degrees at slow_hot, and every corner fails. ring_gap and ring_gap_block plant the op-amp's two ring gaps in the integrator (a side of the ring of integrator_ref_pair, a side of the integrator's block ring). On the part fault the check reads an open substrate ring on vss around 8 devices, and on the block fault an open ring around 1,027 devices and no closed ring around the whole block. The figures of run E below, with the op-amp extracted with "rc", are kept for the history.
 
 | fault | patch | caught by |
 |---|---|---|
-| halved_tail | 12 tail units in place of 24, in the generator and the schematic | spec:ugbw_mhz, 4.91 MHz at slow_hot, two of three corners below 10 MHz |
-| no_compensation_cap | the Miller capacitor array left out of the layout | spec:phase_margin_deg, -43.6 degrees at fast_cold, all three corners |
+| halved_tail | 12 tail units in place of 24, in the generator and the schematic | spec:ugbw_mhz, 4.86 MHz at slow_hot, all three corners below 10 MHz (run L) |
+| no_compensation_cap | the Miller capacitor array left out of the layout | spec:phase_margin_deg, -41.8 degrees at slow_hot, all three corners (run L) |
 | ring_gap | the right side of the ring of integrator_ref_pair left out, the integrator's block ring closed | motlay check ring on the integrator (open substrate ring) |
 | ring_gap_block | the right side of the integrator's block ring left out, every part's ring closed | motlay check ring on the integrator (no closed ring encloses the whole block) |
 | ring_gap_opamp | the right side of the ring of opamp_pair_cm left out, the op-amp's block ring closed | motlay check ring on the op-amp (open substrate ring) |
@@ -462,65 +482,140 @@ reference would take back most of it.
 
 ### Sign-off
 
-`signoff run signoff/integrator_layout_sky130.toml` (named
-integrator_sky130-layout) passes DRC (the kit's KLayout deck and Magic's full
-rules), LVS with pins and sizes, and extraction on motlay_opamp and
-motlay_integrator, and both ring faults are caught on the integrator. The
-integrator is extracted with parasitics "c". With "rc" its netlist held
-89,500 elements and one run of the integrator bench spent nine minutes in its
-first operating point. Both layout checks pass on the integrator in `make`,
-with every matched group (R_in against R_in, C_o against C_o, the DAC
-mirrors, the reference string's chains) on one centroid.
+`signoff run signoff/integrator_sky130.toml` holds both drawn cells and
+passed whole in run L (SIGNOFF PASS, 6 min 51 s on eight cores). It passes
+DRC (the kit's KLayout deck and Magic's full rules), LVS with pins and sizes,
+and extraction on motlay_opamp and motlay_integrator, judges every row on the
+extracted netlists at the three corners and over the 30 samples, and catches
+the six faults. Both layout checks pass on the integrator in `make`, with
+every matched group (R_in against R_in, C_o against C_o, the DAC mirrors, the
+reference string's chains) on one centroid.
 
-The integrator's rows stay on the schematic in
-signoff/integrator_sky130.toml for now. A run of the integrator bench on the
-extracted block (1,055 devices, each finger its own instance, against about
-150 instances with m= in the schematic) takes 15 to 17 minutes on one core,
-so the whole configuration with its 30 samples would take hours, and the
-bench reads devices by name (the R_t formula's gm and gmbs), which the
-extracted netlist renumbers, so every run of it is void there. Both are the
-work of Step 7. The figures that the three corner runs printed on the
-extracted block are in "Rows after extraction" below.
+Both cells are extracted with parasitics "c". The op-amp's reason is in "Loop
+rows after extraction" above. An "rc" extraction of the integrator holds
+145,133 resistors. Its operating point at slow_hot converged after 21
+minutes of gmin stepping on one core, and at tt and fast_cold it had not
+converged when stopped after 50 minutes. We measured the wiring
+resistance of the paths that carry the integrator's currents on that netlist
+(run N: `signoff extract` with "rc" on this layout, and a scratch script that
+solves each net's resistor network between two sets of device terminals,
+each set tied together):
+
+| path | wiring (ohm) | against |
+|---|---|---|
+| inp or inn pin to R_in | 8.2 | 0.07 % of R_in |
+| DAC switches to R_in on sump or sumn | 45.8 | 0.38 % of R_in |
+| R_in to the mean gate of the input pair, current into C_o | 83.6 | 0.70 % of R_in |
+| vdd pin to XRDP, then XRDP to the 80 source fingers of XMDP | 92.5 + 128.6 | 3.7 % of XRDP's 6 kOhm |
+| XRDN1 to the 40 source fingers of XMDN, and vss pin to XRDN2 | 109.8 + 109.3 | 1.8 % of the sink's 12 kOhm |
+| vdd pin to the op-amp's output stages, 24 fingers each | 133 | 38 mV at 284 uA |
+
+The input and summing-node paths add under 1 % to R_in, so "c" serves
+noise_uvrms, psrr_db, cm_error_mv and the time constant. The DAC's
+degeneration paths do not: the reference branches run through ten and
+twenty units, where the same wiring is ten times smaller in proportion, so
+the wiring at the DAC's single units lowers I_fb. With these four
+resistances added to the schematic (scratch runs, run O), the source
+current falls by 2.9 % at tt, the sink current by 1.6 %, and fs_error_pct
+reads 3.14 % at tt, 2.44 % at slow_hot and 3.83 % at fast_cold, against
+0.17 to 0.21 % on the "c" netlist and a limit of 5 %. The one "rc"
+operating point that converged (slow_hot, 21 minutes) gave a source current
+of 33.98 uA and a sink current of 34.22 uA, against 33.98 and 34.29 uA from
+the schematic with the added wiring, which confirms the estimate. The row
+still holds with this cost, but the samples add up to about 1 % (the worst
+sample reads 1.06 % on the "c" netlist), so the margin is small. The mend is
+in the layout: the XRDP unit sits in the reference string, two rows away
+from the source bank, and the router found no route with dps and dns at
+600 to 1,200 nm (the router's pitch is 700 nm, and the supplies take
+400 nm). Moving the DAC's degeneration units beside their banks, or giving
+their nets a track of their own, would bring the wiring under 1 % of the
+unit.
+
+Magic writes every finger of the integrator as its own device (1,027
+devices, 822 capacitors), and that netlist simulates about seven times
+slower than the schematic: one run of the integrator bench took 518 s of
+analysis at tt, against 70 s on the schematic. `make` therefore writes
+build/sky130/extracted/motlay_integrator.spice from Magic's netlist with
+`motlay merge`, which writes the parallel fingers of one model, size and
+nets as one line with m = n (245 lines) and adds the capacitors between the
+same two nets. The kit's subcircuits scale their mismatch by 1/sqrt(mult),
+so the merged line carries mult = n as well, and the sized resistors
+(res_high_po_1p41), through whose inner subcircuit ngspice drops m, stay one
+line a unit. signoff takes this netlist as the project's own (`extracted`),
+after checking it against the schematic and Magic's capacitance. At tt the
+merged netlist gave the same noise (6.191566 uVrms), supply current
+(272.936 uA) and R_t from noise (66.47 kOhm) as Magic's, a common-mode
+error of 26.49 against 26.48 mV, PSRR 0.05 dB lower and the same time
+constant error within 0.001 point (run P: the bench on Magic's netlist in
+ngspice, 518 s of analysis, and `signoff sim` on the merged one, 98 s on one
+core with the post script).
+
+The R_t formula reads the gm and gmbs of the input pair, its loads and the
+DAC devices. Extraction renumbers devices, so the bench lists every
+transistor's gm and gmbs with ngspice's show, and benches/integrator_post.py
+finds the ones it needs by their terminal nets (gate on sump and a terminal
+on xoa_tail for the pair, and so on), summing the fingers of a device and
+leaving out shorted dummies. tests/test_loop_integrator.py checks the lookup
+against the same devices read by name on the schematic, and runs the bench
+on the schematic rewritten flat with renumbered devices, as extraction
+writes it, for the same figures.
 
 ### Rows after extraction
 
-Run I ran the integrator bench on the extracted integrator of commit 8e73be3
-(parasitics "c") at the three corners, from `signoff run` with the integrator
-drawn in signoff/integrator_sky130.toml, stopped once the three corner runs
-had ended. signoff voids these runs, because the bench's reads of named
-devices fail on the extracted netlist, so the figures below come from the
-run logs and judge nothing. rt_error_pct and fs_error_pct are not printed
-there (they share the print line with the failed reads). Run J is `signoff
-sim signoff/integrator_sky130.toml integrator --schematic --samples 0` on the
-same commit's schematic.
+The extracted column is run L (both cells drawn, the integrator from its
+merged netlist). The schematic column is the integrator configuration of the
+two-core CI run of commit 959bad0, which held the integrator's rows on the
+same schematic at the three corners and over the same 30 samples. The loop
+rows are in "Loop rows after extraction" above. The samples run at tt, and
+their column gives the worst sample.
 
-| row (limit) | corner | schematic, run J | extracted, run I |
-|---|---|---|---|
-| noise_uvrms (at most 8) | tt | 6.19 | 6.19 |
-| | slow_hot | 7.49 | 7.49 |
-| | fast_cold | 5.29 | 5.29 |
-| supply_ua (at most 300) | tt | 272.7 | 272.9 |
-| | slow_hot | 264.1 | 264.4 |
-| | fast_cold | 283.9 | 284.2 |
-| psrr_db (at least 50) | tt | 55.6 | 54.8 |
-| | slow_hot | 57.6 | 58.3 |
-| | fast_cold | 56.4 | 55.5 |
-| cm_error_mv (at most 50) | tt | 22.3 | 26.5 |
-| | slow_hot | 21.2 | 23.4 |
-| | fast_cold | 29.6 | 38.9 |
-| tau_error_pct (stretch, at most 10) | tt | 2.5 | 6.9 |
-| | slow_hot | 37.8 | 43.0 |
-| | fast_cold | 24.2 | 20.6 |
-| rt_error_pct (at most 20) | tt | 15.8 | not printed |
-| fs_error_pct (at most 5) | fast_cold (worst) | 0.24 | not printed |
+| row (limit) | view | tt | slow_hot | fast_cold | worst of 30 samples |
+|---|---|---|---|---|---|
+| noise_uvrms (at most 8) | schematic | 6.19 | 7.49 | 5.29 | 6.22 |
+| | extracted | 6.19 | 7.49 | 5.29 | 6.20 |
+| supply_ua (at most 300) | schematic | 272.7 | 264.1 | 283.9 | 288.4 |
+| | extracted | 272.9 | 264.4 | 284.2 | 287.0 |
+| psrr_db (at least 50; samples, stretch, at least 40) | schematic | 55.6 | 57.6 | 56.4 | 54.8 |
+| | extracted | 54.8 | 58.2 | 55.4 | 54.3 |
+| cm_error_mv (at most 50) | schematic | 22.3 | 21.2 | 29.6 | no sample row |
+| | extracted | 26.5 | 23.4 | 38.9 | no sample row |
+| fs_error_pct (at most 5) | schematic | 0.20 | 0.20 | 0.24 | no sample row (1.24) |
+| | extracted | 0.18 | 0.17 | 0.21 | no sample row (1.06) |
+| rt_error_pct (at most 20, tt) | schematic | 15.8 | (17.5) | (15.5) | (16.2) |
+| | extracted | 16.1 | (18.0) | (15.8) | (16.3) |
+| jitter_error_pct (at most 15, tt) | schematic | 1.60 | | | |
+| | extracted | 1.64 | | | |
+| hd3_dbc (stretch, at most -70) | schematic | -112.0 | -114.1 | -109.8 | |
+| | extracted | -111.9 | -114.1 | -109.8 | |
+| tau_error_pct (stretch, at most 10) | schematic | 2.5 | 37.8 | 24.2 | |
+| | extracted | 6.9 | 43.0 | 20.6 | |
 
-Each of these rows holds after extraction at the three corners where it is
-printed. cm_error_mv grew most, by 9.3 mV at fast_cold, and PSRR lost 0.8 to
-0.9 dB at tt and fast_cold. The integrator's unity-gain frequency fell by
-4 % at tt (0.419 against 0.437 MHz), which points to capacitance that the
-wiring adds to C_o and the summing nodes. Each
-corner run took 15 to 17 minutes on one core with eight runs sharing the
-machine, against about a minute and a half for three schematic runs.
+Figures in parentheses are printed where no row reads them. Every row holds
+after extraction at every corner and sample. The samples of the extracted
+view no longer run the 136-period full-scale transient, so cm_error_mv has
+no sample figure there.
+
+Run M is `signoff run signoff/integrator_crossings_sky130.toml` of
+2026-12-24 with both cells drawn as above. The loop rows hold at both
+crossings (UGBW 10.31 MHz at fast_hot_low_high, phase margin 58.0 degrees at
+slow_cold_low), and so do noise, supply, cm_error_mv and fs_error_pct at the
+slow and cold crossings. PSRR misses there: 47.2 dB at slow_cold_low and
+47.7 dB at slow_cold_high, against 51.2 dB on the schematic. That row stands
+in signoff/pending.
+
+Where the layout cost the most:
+
+- Coupling into the summing nodes and outputs. The wiring adds capacitance
+  to C_o's nodes, which moves the integrator's unity-gain frequency down by
+  4 % at tt (tau_error_pct 2.5 to 6.9 %), and it raises the common-mode
+  error of the full-scale transient by 2 to 9 mV (most at fast_cold).
+- The supply's share of PSRR. PSRR falls by 0.8 to 1.0 dB at tt and
+  fast_cold and by 4 dB at the slow and cold crossings, where it misses.
+  With "c" the supply wiring adds no resistance, so this is capacitive
+  coupling from vdd, not drop on the rails.
+- Resistance in the DAC paths, which "c" does not see: 3.7 % of the source's
+  degeneration unit and 1.8 % of the sink's, worth about 3 to 4 % of
+  fs_error_pct (see "Sign-off" above). The R_in path adds under 0.1 %.
 
 ## Operating points
 
