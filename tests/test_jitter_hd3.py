@@ -223,7 +223,8 @@ def test_edge_file_drives_one_switch_at_a_time():
 
 def signoff_sim(bench: str) -> tuple[int, str]:
     assert shutil.which("signoff") and shutil.which("ngspice"), "signoff and ngspice must be on PATH"
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0"], cwd=ROOT,
+    # On the schematic, because make test runs before make writes the extracted netlists.
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "--schematic"], cwd=ROOT,
                           capture_output=True, text=True, timeout=900)
     return done.returncode, done.stdout + done.stderr
 
