@@ -17,11 +17,14 @@ build: $(PY)
 	@for kit in $(KITS); do $(PY) -m motlay build --kit $$kit --out build || exit 1; done
 
 # Both layout checks read every GDS that the build wrote and fail the make on a miss.
+# Magic's antenna rules run on the two blocks, whose gates hang on routed wires.
 check: build
 	@for kit in $(KITS); do \
 		$(PY) -m motlay check centroid --kit $$kit build/$$kit/gds/*.gds || exit 1; \
 		$(PY) -m motlay check ring --kit $$kit build/$$kit/gds/*.gds || exit 1; \
 	done
+	$(PY) -m motlay check antenna --kit sky130 --jobs 2 --workdir build/sky130/antenna \
+		build/sky130/gds/motlay_opamp.gds build/sky130/gds/motlay_integrator.gds
 
 # The integrator is simulated from Magic's extraction with the parallel fingers of each
 # device merged into one line, which runs as fast as the schematic.

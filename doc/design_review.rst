@@ -794,3 +794,20 @@ stands in signoff/pending until it holds.
      - low
      - None yet. The hand-over views (LEF) bring the ports to the edge.
      - The LEF view's pending row.
+
+After extraction, three findings were measured on the drawn integrator
+(the design note "sky130 first integrator", sections "Sign-off" and "Rows
+after extraction" under "Integrator layout"):
+
+- L3. The extracted netlist holds 24.9 fF from vdd to sumn against 3.1 fF to
+  sump, as the reviewer estimated. Added to the schematic, 22 fF costs PSRR
+  0.2 dB at the slow and cold crossing, so it is not what misses there.
+- L6 and L7. The wiring from the vdd pin to RDP and on to the source bank is
+  221 Ohm, 3.7 % of RDP's single unit, and the sink's is 219 Ohm, 1.8 % of
+  its two units. With these added to the schematic, fs_error_pct reads 3.1
+  to 3.8 % against 0.2 % on the extracted netlist, which holds no wire
+  resistance. The row holds, with less margin than the extracted figure
+  shows.
+- L9. dnd carries 417 um^2 of junction, 234 of them on the sink rows' end
+  dummies, and that junction, not its wiring, is what costs PSRR 2.2 dB at
+  the slow and cold crossing, where the row misses.

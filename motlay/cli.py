@@ -37,11 +37,52 @@ def build(args) -> int:
     return 0
 
 
+def antenna(args) -> int:
+    from concurrent.futures import ThreadPoolExecutor
+
+    from motlay.checks.antenna import AntennaError, check as antenna_check
+    from motlay.checks.extract import read_gds
+
+    kit = kits.load(args.kit)
+    cells = []
+    for path in args.gds:
+        layout = read_gds(Path(path))
+        tops = [cell.name for cell in layout.top_cells()]
+        if args.cell is None and len(tops) != 1:
+            raise ValueError(f"{path} has {len(tops)} top cells; name one with --cell")
+        cells.append((Path(path), args.cell or tops[0]))
+
+    def run(item):
+        path, cell = item
+        try:
+            return antenna_check(kit, path, cell, Path(args.workdir) / cell)
+        except AntennaError as error:
+            return error
+
+    failed = False
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        for (path, cell), result in zip(cells, pool.map(run, cells)):
+            if isinstance(result, AntennaError):
+                print(f"antenna {cell}: cannot run: {result}")
+                failed = True
+                continue
+            print(f"antenna {cell}: {result.devices} transistors, {result.gate_nets} gate nets, "
+                  f"{len(result.violations)} violations")
+            for violation in result.violations:
+                print(f"antenna {cell}: net {violation.net} on {violation.layer}, ratio {violation.ratio:g} "
+                      f"against {violation.limit:g}")
+            failed |= bool(result.violations)
+    print(f"antenna: {'FAIL' if failed else 'PASS'} on {len(cells)} layouts")
+    return 1 if failed else 0
+
+
 def check(args) -> int:
     from motlay.checks import centroid, rings
     from motlay.checks.extract import read_gds
     from motlay.checks.layout import extract
 
+    if args.check == "antenna":
+        return antenna(args)
     kit = kits.load(args.kit)
     judge = {"centroid": centroid.check, "ring": rings.check}[args.check]
     failed = False
@@ -90,10 +131,12 @@ def main(argv=None) -> int:
     build_parser.add_argument("cells", nargs="*")
     build_parser.set_defaults(run=build)
     check_parser = commands.add_parser("check", help="run a layout check on GDS files")
-    check_parser.add_argument("check", choices=["centroid", "ring"])
+    check_parser.add_argument("check", choices=["centroid", "ring", "antenna"])
     check_parser.add_argument("gds", nargs="+")
     check_parser.add_argument("--kit", required=True)
     check_parser.add_argument("--cell", help="the cell to check, when a layout has several top cells")
+    check_parser.add_argument("--jobs", type=int, default=1, help="antenna: layouts checked at once")
+    check_parser.add_argument("--workdir", default="build/antenna", help="antenna: folder for Magic's files")
     check_parser.set_defaults(run=check)
     dummies_parser = commands.add_parser("dummies", help="print the SPICE of a block's dummy devices")
     dummies_parser.add_argument("block")

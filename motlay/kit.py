@@ -20,6 +20,7 @@ class Kit:
     devices: dict[str, dict]
     router: dict = field(default_factory=dict)
     netlist: dict = field(default_factory=dict)
+    magic: dict = field(default_factory=dict)
 
     def rule(self, role: str) -> int:
         try:
@@ -80,4 +81,5 @@ def load(name: str) -> Kit:
         devices=data.get("devices", {}),
         router=data.get("router", {}),
         netlist=data.get("netlist", {}),
+        magic=data.get("magic", {}),
     )

@@ -28,6 +28,12 @@ The centroid check gathers the devices that are not dummies by the nets on their
 
 A piece of tap wraps a device when the device lies in a part of the piece's bounding box, outside the piece, that reaches the box edge on one side only. A straight tap strip leaves no such part, and an L- or T-shaped well tie leaves only corners that reach two sides, so strips and ties that are not rings pass. A ring with two neighbouring sides left out is an L and is not taken for an open ring. Its devices then fail only where no other closed ring of their kind holds them. Both checks exit 1 on a miss, a missing or unreadable GDS.
 
+A third check runs Magic's antenna rules (the kit's Magic tech file) on a flattened cell:
+
+    motlay check antenna build/sky130/gds/CELL.gds --kit sky130
+
+motlay/checks/antenna.tcl reads the GDS, extracts it and runs antennacheck in debug mode, because without it Magic prints nothing about a violation. It reads every line that Magic prints and stops with exit 2 on one it does not understand, and the command exits 1 on a violation or on a check that cannot run (a missing file or cell, an unreadable GDS, a layout without transistors). `make` runs it on the op-amp and the integrator.
+
 The first block is the sky130 integrator: cells/sky130/motlay_opamp.spice and cells/sky130/motlay_integrator.spice, hand-written with the kit's devices. Its benches in benches/ (loop, integrator, jitter and hd3) are plain ngspice decks that print "name = value", and the design note doc/integrator_sky130.md gives the sizing, the operating points, the noise budget and every row's worst figure.
 
 The op-amp has a layout. motlay/blocks/opamp.py places its primitives, brings their ports up to met3 and wires them with the router, and `motlay build --kit sky130 motlay_opamp` writes build/sky130/gds/motlay_opamp.gds. The router (motlay/route.py) is a grid-based A* router on met3 and met4 with preferred directions, via and wrong-way costs, mirrored differential pairs, a per-net width table and rip-up and reroute bounded by a count. A net that does not route raises an error that names it. It takes keep-outs, areas that no wire crosses, which the integrator sets over every resistor body.

@@ -510,8 +510,9 @@ each set tied together):
 | XRDN1 to the 40 source fingers of XMDN, and vss pin to XRDN2 | 109.8 + 109.3 | 1.8 % of the sink's 12 kOhm |
 | vdd pin to the op-amp's output stages, 24 fingers each | 133 | 38 mV at 284 uA |
 
-The input and summing-node paths add under 1 % to R_in, so "c" serves
-noise_uvrms, psrr_db, cm_error_mv and the time constant. The DAC's
+The input and summing-node paths add under 1 % to R_in, so we expect "c"
+to serve noise_uvrms, cm_error_mv and the time constant, which no "rc" run
+has checked (PSRR from the rails' resistance is not checked either). The DAC's
 degeneration paths do not: the reference branches run through ten and
 twenty units, where the same wiring is ten times smaller in proportion, so
 the wiring at the DAC's single units lowers I_fb. With these four
@@ -560,6 +561,31 @@ against the same devices read by name on the schematic, and runs the bench
 on the schematic rewritten flat with renumbered devices, as extraction
 writes it, for the same figures.
 
+### Antennas
+
+signoff runs no antenna rules, and the input pair's gates and the DAC's gate
+lines hang on long met3 and met4 routes. `motlay check antenna` runs the
+antenna rules of the kit's Magic tech file on a flattened cell, and `make`
+runs it on both blocks. In the commit of run L it found no violation:
+
+| cell | transistors | gate nets | violations | time on one core |
+|---|---|---|---|---|
+| motlay_opamp | 408 | 16 | 0 | about 1 min |
+| motlay_integrator | 732 | 29 | 0 | 5 min 50 s |
+
+The times are from one `motlay check antenna --jobs 2` on two cores. Magic
+reports a net only when it fails, so the table gives no margin. A scratch
+estimate of the same rule in KLayout put the worst gate net at about 10 % of
+the limit in the op-amp and 20 % in the integrator.
+
+The rule for met1 to met3 is a side area (perimeter times the 0.845 um
+thickness of met3) of at most 400 times the gate area. tests/test_antenna.py
+draws a minimum gate (0.15 x 0.42 um) on met3 wires of 14 and 15 um, for
+which the hand calculation gives 395.7 and 422.5, and Magic passes the first and
+reports 423.1 for the second. A 100 um wire with an n+ diode at its end
+passes. A missing file or cell, a truncated GDS and a layout without
+transistors each fail the check.
+
 ### Rows after extraction
 
 The extracted column is run L (both cells drawn, the integrator from its
@@ -600,8 +626,46 @@ Run M is `signoff run signoff/integrator_crossings_sky130.toml` of
 crossings (UGBW 10.31 MHz at fast_hot_low_high, phase margin 58.0 degrees at
 slow_cold_low), and so do noise, supply, cm_error_mv and fs_error_pct at the
 slow and cold crossings. PSRR misses there: 47.2 dB at slow_cold_low and
-47.7 dB at slow_cold_high, against 51.2 dB on the schematic. That row stands
-in signoff/pending.
+47.7 dB at slow_cold_high, against 50.5 dB on the schematic at slow_cold_low
+(run Q below; 51.2 dB in the run of 2026-12-23, before Step 6 added the drawn
+parts' dummies to the schematic and redrew XCM). That row stands in
+signoff/pending.
+
+We traced the loss with the bench at slow_cold_low on edited copies of the
+merged netlist (run Q, scratch ngspice runs of the bench cut after PSRR,
+which read 0.3 dB below run M: 46.9 dB on the unedited copy).
+Removing every wiring capacitor gives back only 0.4 dB (47.4 dB), and adding
+the largest vdd-to-sumn wiring capacitance (22 fF) to the schematic costs it
+only 0.2 dB. The loss is in the junction capacitance that the schematic
+leaves out (its devices carry no ad or as). With every transistor's
+junction areas set to zero the extracted netlist reads 50.1 dB. Those on
+dnd, the node between the DAC sink and its switches, account for 2.2 dB of
+the loss, and those on dpd and dpc, above the source switches, for 1.0 dB.
+In the up state the sink switch conducts I_fb with its gate on the driver's
+high level, which follows vdd. At ss and -40 C the low-Vt switch has little
+overdrive, so supply ripple moves its on-resistance and so the voltage at
+dnd, and dnd's junction capacitance turns that into a current drawn from
+sump alone. The dummy gates at the ends of the DAC sink rows share the drain
+diffusion, and hold 234 of the 417 um^2 of junction on dnd.
+
+Neither remedy that we tried on the netlist holds every corner:
+
+| trial on the merged netlist (run Q) | tt | slow_hot | fast_cold | slow_cold_high | slow_cold_low |
+|---|---|---|---|---|---|
+| as drawn, sink switches 16 fingers | 54.8 | 58.8 | 55.0 | 47.4 | 46.9 |
+| sink switches 24 fingers | 50.0 | 51.6 | 50.5 | 51.5 | 49.5 |
+| sink switches 32 fingers | 46.9 | 47.7 | 47.6 | 55.5 | 52.0 |
+| junction of the sink rows' dummies removed | 54.8 | 58.4 | 55.0 | 49.1 | 48.3 |
+| the same, and sink switches 22 fingers | 51.0 | 52.8 | 51.4 | 52.2 | 50.1 |
+
+A wider switch lowers the ripple at dnd, but its gate capacitance couples
+the driver's ripple straight into sump at the other corners, the trade that
+set its width on the schematic. Moving the sink rows' dummies off dnd (onto
+the source side or the rail) and 22 fingers pass every corner by at most
+0.1 dB at slow_cold_low, which is no design margin. A mend needs a switch
+drive that does not follow vdd or less capacitance on dnd than the sink bank
+gives, and both change the DAC, so they wait for a design review. These
+trials edit netlists only and are not attempts on the design.
 
 Where the layout cost the most:
 
@@ -1060,3 +1124,48 @@ the integrator bench takes 15 to 17 minutes there).
 
 The cuts of design review R11 that remain (sample rows read from a deck that
 holds only what they need) come before the sg13g2 rows enter CI.
+
+With both cells drawn and extracted (Step 7), one run of each bench at tt on
+the extracted netlists took, on one core each (`signoff sim -j 1` under
+taskset, run R): integrator 105 s, a mismatch sample of it about 20 s (it
+leaves out the full-scale transient), jitter 114 s, hd3 31 s and loop 7 s,
+with signoff's own start-up in each. The loop bench took about 62 s on the
+op-amp extracted with "rc". The netlists simulated are:
+
+| netlist | devices | resistors | capacitors |
+|---|---|---|---|
+| motlay_integrator, Magic with "c" | 1,027 (732 transistors, 156 MiM units, 139 resistor units) | 0 | 822 |
+| motlay_integrator, merged by `motlay merge` (simulated) | 245 lines | 0 | 822 |
+| motlay_integrator, Magic with "rc" (not simulated) | 1,027 | 145,133 | 2,650 |
+| motlay_opamp, Magic with "c" (simulated) | 510 | 0 | 172 |
+| motlay_opamp, Magic with "rc" (before) | 510 | 33,581 | 684 |
+
+The CI table below is from one whole `taskset -c 0,1 bash .ci/run` on a
+clean clone of 8c9704f with an empty HOME, on 2026-12-24. It passed in 35.9
+minutes on two cores, with 59 minutes of CPU time. The antenna check came
+after it and adds 5 min 51 s on two cores to the build step (one run of
+`motlay check antenna --jobs 2` on both blocks).
+
+| step | two cores, 8e73be3 | two cores, 8c9704f | plan (two cores) |
+|---|---|---|---|
+| install | 21 s | 21 s | 3 min |
+| pytest | 270 s (511 tests) | 504 s (563 tests) | 4 min |
+| build every GDS and netlist, both layout checks, the merged netlist | 79 s | 112 s | 2 min |
+| signoff, sky130 primitive grid | 115 s | 146 s | 10 min for both grids |
+| signoff, sky130 integrator (both cells drawn, 33 runs of each bench with samples, six faults) | 3101 s (integrator on its schematic) | 825 s | 20 min |
+| signoff, sky130 integrator layout | 161 s | merged into the line above | |
+| signoff, sky130 crossings | 423 s | 165 s | |
+| signoff, sg13g2 integrator | not built | not built | 10 min |
+| schematic check, four benches on sky130 | 318 s | 380 s | 8 min with both kits |
+| whole run | 4488 s | 2153 s | 60 min limit |
+
+The integrator configuration fell from 52 to 14 minutes: the op-amp's loop
+runs take 2.4 s on its "c" netlist against about 62 s on "rc", the
+integrator runs on the merged netlist as fast as on the schematic, and its
+30 samples leave out the full-scale transient. pytest grew by 4 minutes.
+It now runs the full integrator bench a second time, on the schematic
+written flat and renumbered, in the worker that holds the first run
+(--dist loadgroup), and the new tests of the merge and the device lookup
+add the rest. With the antenna check the
+run comes to about 42 minutes on two cores, which leaves about 18 minutes
+for the sg13g2 integrator, against the 10 of the plan.
