@@ -734,10 +734,11 @@ stands in signoff/pending until it holds.
      - The legs from the mirrored pair to the op-amp's inputs are 62 and
        80 um long and cross different op-amp wires.
      - medium
-     - None yet, with L2.
-     - The design note, section "Integrator layout", says which nets are
-       routed as pairs. tests/test_integrator.py checks the pairs and the
-       mirrored escapes.
+     - Taken in Step 7. The op-amp brings inp and inn to two grid nodes that
+       are mirror images on the top row inside its ring, and sump and sumn
+       are routed as a pair into them, with no leg.
+     - tests/test_integrator.py checks the pairs, the mirrored escapes and
+       that sump and sumn meet the op-amp at mirror images.
    * - L5. The switch drives ran about 400 um through the DAC banks
      - The drivers sat in the top row, so up, dn, rz and their inverses ran
        past the reference string's heads and through both DAC banks, where

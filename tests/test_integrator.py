@@ -4,11 +4,13 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from motlay.blocks.access import Escapes
 from motlay.blocks.assembly import Block
 from motlay.blocks.integrator import PLAN, PORTS, SUPPLY_WIDTH, dummy_lines, integrator
 from motlay.checks import centroid, rings
 from motlay.checks.extract import read_gds
 from motlay.checks.layout import extract
+from motlay.draw.canvas import Canvas
 from tests.test_checks import misses, open_ring
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,6 +89,32 @@ def test_mirrored_escapes_are_mirror_images(block):
         if first in built.figures["paired_paths"]:
             legs = set(built.figures["legs"].get(first, [])), set(built.figures["legs"].get(second, []))
             assert {(-x, y) for x, y in stubs[first] - legs[0]} == stubs[second] - legs[1]
+
+
+def test_summing_nodes_join_the_op_amp_at_mirror_images(block):
+    built, _ = block
+    assert built.figures["legs"] == {}
+    opamp = next(part for part in built.parts if part.name == "integrator_opamp")
+    nodes = {net: {(stub.x, stub.y) for stub in built.stubs if stub.net == net} for net in ("sump", "sumn")}
+    inside = {net: {node for node in found if opamp.box.contains(kdb.Point(*node))} for net, found in nodes.items()}
+    assert inside["sump"] and {(-x, y) for x, y in inside["sump"]} == inside["sumn"]
+
+
+def test_port_nodes_are_mirror_images_nearest_the_axis(sky130):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    escapes = Escapes(Canvas(sky130, layout, layout.create_cell("top")), 700, (-70000, -70000))
+    one, other = escapes.port_nodes("inn", "inp", 7000)
+    assert (one.net, one.x, one.y) == ("inn", -700, 7000) and (other.net, other.x, other.y) == ("inp", 700, 7000)
+
+
+def test_port_nodes_on_a_blocked_row_name_both_ports(sky130):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    escapes = Escapes(Canvas(sky130, layout, layout.create_cell("top")), 700, (-70000, -70000))
+    escapes.add_metal("met3", "other", kdb.Region(kdb.Box(-70000, 6500, 70000, 7500)))
+    with pytest.raises(ValueError, match="ports inn and inp"):
+        escapes.port_nodes("inn", "inp", 7000)
 
 
 def test_no_block_wire_crosses_a_resistor_body(sky130, block):

@@ -172,6 +172,29 @@ class Escapes:
         self.add_metal("met3", net, shapes["stub"])
         self.stubs.append(Stub(net, *shapes["node"]))
 
+    def port_nodes(self, first: str, second: str, y: int) -> tuple[Stub, Stub]:
+        """Two met3 grid nodes on row y for two nets, first at -x and second at x, nearest x = 0."""
+        kit = self.kit
+        for k in range(1, 4 * TRIES):
+            x = self.snap(k * self.pitch, 0)
+            pads = {}
+            for net, node in ((first, -x), (second, x)):
+                pad = kdb.Region(self.stub_box(node, y - self.pitch, node, y + self.pitch))
+                other = pads.get(first)
+                if not self.clear("met3", net, pad, kit.rule("met3.space"), other):
+                    break
+                if not (self.capm & pad.sized(kit.rule("capm.met3_space_magic"))).is_empty():
+                    break
+                pads[net] = pad
+            else:
+                for net, node in ((first, -x), (second, x)):
+                    box = pads[net].bbox()
+                    self.canvas.box("met3", box.left, box.bottom, box.right, box.top)
+                    self.add_metal("met3", net, pads[net])
+                    self.stubs.append(Stub(net, node, y))
+                return self.stubs[-2], self.stubs[-1]
+        raise ValueError(f"ports {first} and {second} have no mirrored pair of free grid nodes on y = {y}")
+
     def try_place(self, net: str, run: kdb.Box, x: int, y: int, via1: kdb.Point | None = None) -> bool:
         shapes = self.prepare(net, run, x, y, via1)
         if shapes is None:

@@ -51,6 +51,7 @@ class Plan:
     pairs: list[tuple[str, str]] = field(default_factory=list)   # nets routed as mirror images about x = 0
     mirrored: list[tuple[tuple[str, str], tuple[str, str]]] = field(default_factory=list)  # (part, port) twins
     keepouts: list[str] = field(default_factory=list)            # parts whose resistor bodies no wire crosses
+    port_pairs: list[tuple[str, str]] = field(default_factory=list)  # ports brought to mirrored nodes at the top
     label_all: bool = True                    # label inner nets too, not only the ports
     max_ripups: int = 40
 
@@ -157,6 +158,13 @@ def assemble(kit: Kit, made: dict[str, Part], plan: Plan) -> Block:
                                            shapes[twin[0]][twin[1]])
                 done.add(twin)
     ring_stub(escapes, inner, outer)
+
+    # MIRRORED PORTS
+    # A block that goes into another one whole brings each such pair of ports to two nodes,
+    # mirror images about x = 0 on the top row inside its ring, where the block above can
+    # route them as a pair.
+    for first, second in plan.port_pairs:
+        escapes.port_nodes(first, second, inner.top - pitch)
 
     # KEEP-OUTS
     keepouts = kdb.Region()

@@ -73,7 +73,8 @@ FLOORPLAN = [
 ]
 
 
-PLAN = Plan(NAME, PORTS, FLOORPLAN, GAP_X, GAP_Y, MARGIN, widths={"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH})
+PLAN = Plan(NAME, PORTS, FLOORPLAN, GAP_X, GAP_Y, MARGIN, widths={"vdd": SUPPLY_WIDTH, "vss": SUPPLY_WIDTH},
+            port_pairs=[("inn", "inp")])
 
 
 def opamp(kit: Kit) -> Block:

@@ -174,7 +174,8 @@ supply near the class-A figure, not at the 155 uA that the plan expects (P8).
   generators need the low-Vt implant for them.
 - The router runs on met3 and met4, not met1 and met2. A third fresh reviewer
   saw this change alone, and the findings are P13 to P20 of the design review
-  table. Wires over resistors (P13) and mirror-image pins (P15) are open.
+  table. Wires over resistors (P13) and mirror-image pins (P15) are taken in
+  the integrator layout below.
 
 ## Op-amp layout
 
@@ -233,21 +234,27 @@ spacing from the metal of other nets. The grid pitch is 700 nm, with 300 nm
 wires and 380 nm via pads.
 
 The router's figures for this block, from `motlay build --kit sky130
-motlay_opamp` on 2026-12-23 (eight cores, one used):
+motlay_opamp` on 2026-12-24 (eight cores, one used):
 
 | figure | value |
 |---|---|
-| parts, escape stubs | 16, 82 |
-| routed nets (two or more pins) | 18 |
-| vias (via3 sites) | 95 |
-| wire length | 4893 um |
+| parts, escape stubs | 16, 84 |
+| routed nets (two or more pins) | 20 |
+| vias (via3 sites) | 99 |
+| wire length | 5212 um |
 | rip-ups | 0 of 40 allowed |
-| grid nodes expanded | 76106 |
-| routing time | 1.8 s |
+| grid nodes expanded | 89011 |
+| routing time | 2.2 s |
 | block size | 317.5 x 310.8 um |
 
-Nets with one pin (inp, inn, vcm, ibias) are not routed, and their stub
-carries the port label. The supply nets take their width from the router's
+inp and inn are also brought to two grid nodes that are mirror images about
+the block's axis, on the top row inside its ring (`port_pairs` of the plan),
+so that a block that places the op-amp can route its inputs as a pair, and
+the router joins each to its input pair's gate bus. The crossquad's two gate
+buses lie one above the other, so no escape of the pair itself is a mirror
+image of the other's. Nets with one pin (vcm, ibias) are not routed, and
+their stub carries the port label. Before this (2026-12-23) the op-amp had
+18 routed nets, 95 vias and 4893 um of wire. The supply nets take their width from the router's
 per-net table, which gives vdd and vss 300 nm today. A wider supply needs
 room around every supply pin node, and 1000 nm failed at the first vss stub
 that has another net's stub one node away.
@@ -272,6 +279,13 @@ netlist and about 62 s on the "rc" one.
 | | "c", run L | 14.65 | 10.28 | 19.73 | 14.19 |
 | phase_margin_deg | "rc", run K | 70.4 | 75.2 | 62.0 | 69.3 |
 | | "c", run L | 68.5 | 74.7 | 60.3 | 67.3 |
+
+Runs K and L are on one layout. Run S is the same configuration after the
+op-amp's inputs were brought to mirrored nodes (see "Router" under
+"Integrator layout"), and passed whole. On its "c" netlist the loop reads
+UGBW 14.63, 10.27 and 19.71 MHz (worst sample 14.17 MHz) and phase margin
+68.4, 74.7 and 60.2 degrees (worst sample 67.2) at tt, slow_hot and
+fast_cold, with the same DC gain as run L.
 
 The table below is from before this change. Its extracted column is the whole
 `signoff run signoff/integrator_sky130.toml`
@@ -327,12 +341,12 @@ minutes a run on eight busy cores against about one minute with them.
 
 ### Faults
 
-Every fault of signoff/integrator_sky130.toml is caught in run L, with both cells drawn and extracted with "c". halved_tail reads 4.86 MHz at slow_hot, and every corner falls below 10 MHz (at most 9.90 MHz). no_compensation_cap reads -41.8 degrees at slow_hot, and every corner fails. ring_gap and ring_gap_block plant the op-amp's two ring gaps in the integrator (a side of the ring of integrator_ref_pair, a side of the integrator's block ring). On the part fault the check reads an open substrate ring on vss around 8 devices, and on the block fault an open ring around 1,027 devices and no closed ring around the whole block. The figures of run E below, with the op-amp extracted with "rc", are kept for the history.
+Every fault of signoff/integrator_sky130.toml is caught in run S, with both cells drawn and extracted with "c". halved_tail reads 4.86 MHz at slow_hot, and every corner falls below 10 MHz (at most 9.89 MHz). no_compensation_cap reads -41.3 degrees at slow_hot, and every corner fails. Run L caught them with 4.86 MHz and -41.8 degrees. ring_gap and ring_gap_block plant the op-amp's two ring gaps in the integrator (a side of the ring of integrator_ref_pair, a side of the integrator's block ring). On the part fault the check reads an open substrate ring on vss around 8 devices, and on the block fault an open ring around 1,027 devices and no closed ring around the whole block. The figures of run E below, with the op-amp extracted with "rc", are kept for the history.
 
 | fault | patch | caught by |
 |---|---|---|
-| halved_tail | 12 tail units in place of 24, in the generator and the schematic | spec:ugbw_mhz, 4.86 MHz at slow_hot, all three corners below 10 MHz (run L) |
-| no_compensation_cap | the Miller capacitor array left out of the layout | spec:phase_margin_deg, -41.8 degrees at slow_hot, all three corners (run L) |
+| halved_tail | 12 tail units in place of 24, in the generator and the schematic | spec:ugbw_mhz, 4.86 MHz at slow_hot, all three corners below 10 MHz (run S) |
+| no_compensation_cap | the Miller capacitor array left out of the layout | spec:phase_margin_deg, -41.3 degrees at slow_hot, all three corners (run S) |
 | ring_gap | the right side of the ring of integrator_ref_pair left out, the integrator's block ring closed | motlay check ring on the integrator (open substrate ring) |
 | ring_gap_block | the right side of the integrator's block ring left out, every part's ring closed | motlay check ring on the integrator (no closed ring encloses the whole block) |
 | ring_gap_opamp | the right side of the ring of opamp_pair_cm left out, the op-amp's block ring closed | motlay check ring on the op-amp (open substrate ring) |
@@ -399,10 +413,10 @@ sump and sumn, outp and outn are routed as pairs, each net the mirror image of
 the other about x = 0, and the escapes of the parts on those nets are placed
 as mirror images too. The op-amp's outputs have a pair of grid nodes that are
 mirror images in the mirrored op-amp, so outp and outn route as a pair all the
-way. Its inputs have one grid node each, which are not mirror images, so
-sump and sumn are routed as a pair between R_in, C_o and the switches, and
-each is then joined to its op-amp input by a leg of its own (design review
-L4). inp and inn have one stub each, on R_in, which carries the port label.
+way, and so do sump and sumn, since the op-amp brings its inputs to two
+mirrored nodes on its top row (design review L4; before, each joined its
+input by a leg of its own, 62 and 80 um long). inp and inn have one stub
+each, on R_in, mirror images of each other, which carries the port label.
 
 No block wire runs over a resistor body. The router takes the bodies of
 R_in, the reference string, the filter resistors and the op-amp as keep-outs
@@ -414,17 +428,17 @@ pin of the sink switch row, and the router allows no width between 400 and
 700 nm at a 700 nm pitch.
 
 The router's figures for this block, from `motlay build --kit sky130
-motlay_integrator` on 2026-12-23 (eight cores, one used):
+motlay_integrator` on 2026-12-24 (eight cores, one used):
 
 | figure | value |
 |---|---|
-| parts, pins | 26, 153 |
+| parts, pins | 23, 133 |
 | routed nets (two or more pins) | 31 |
 | vias (via3 sites) | 161 |
-| wire length | 12502 um |
+| wire length | 12326 um |
 | rip-ups | 0 of 60 allowed |
-| grid nodes expanded | 1569739 |
-| routing time | 45 s |
+| grid nodes expanded | 1538199 |
+| routing time | 37 s |
 | block size | 380.5 x 959.0 um |
 
 ### Area
@@ -483,7 +497,9 @@ reference would take back most of it.
 ### Sign-off
 
 `signoff run signoff/integrator_sky130.toml` holds both drawn cells and
-passed whole in run L (SIGNOFF PASS, 6 min 51 s on eight cores). It passes
+passed whole in run L (SIGNOFF PASS, 6 min 51 s on eight cores) and, after
+the op-amp's inputs were brought to mirrored nodes, in run S (7 min 24 s on
+six cores). It passes
 DRC (the kit's KLayout deck and Magic's full rules), LVS with pins and sizes,
 and extraction on motlay_opamp and motlay_integrator, judges every row on the
 extracted netlists at the three corners and over the 30 samples, and catches
@@ -497,7 +513,7 @@ rows after extraction" above. An "rc" extraction of the integrator holds
 minutes of gmin stepping on one core, and at tt and fast_cold it had not
 converged when stopped after 50 minutes. We measured the wiring
 resistance of the paths that carry the integrator's currents on that netlist
-(run N: `signoff extract` with "rc" on this layout, and a scratch script that
+(run N: `signoff extract` with "rc" on the layout of run L, and a scratch script that
 solves each net's resistor network between two sets of device terminals,
 each set tied together):
 
@@ -566,7 +582,8 @@ writes it, for the same figures.
 signoff runs no antenna rules, and the input pair's gates and the DAC's gate
 lines hang on long met3 and met4 routes. `motlay check antenna` runs the
 antenna rules of the kit's Magic tech file on a flattened cell, and `make`
-runs it on both blocks. In the commit of run L it found no violation:
+runs it on both blocks. On the layouts of run L and of run S it found no
+violation:
 
 | cell | transistors | gate nets | violations | time on one core |
 |---|---|---|---|---|
@@ -588,7 +605,7 @@ transistors each fail the check.
 
 ### Rows after extraction
 
-The extracted column is run L (both cells drawn, the integrator from its
+The extracted column is run S (both cells drawn, the integrator from its
 merged netlist). The schematic column is the integrator configuration of the
 two-core CI run of commit 959bad0, which held the integrator's rows on the
 same schematic at the three corners and over the same 30 samples. The loop
@@ -602,37 +619,40 @@ their column gives the worst sample.
 | supply_ua (at most 300) | schematic | 272.7 | 264.1 | 283.9 | 288.4 |
 | | extracted | 272.9 | 264.4 | 284.2 | 287.0 |
 | psrr_db (at least 50; samples, stretch, at least 40) | schematic | 55.6 | 57.6 | 56.4 | 54.8 |
-| | extracted | 54.8 | 58.2 | 55.4 | 54.3 |
+| | extracted | 54.7 | 58.1 | 55.4 | 54.2 |
 | cm_error_mv (at most 50) | schematic | 22.3 | 21.2 | 29.6 | no sample row |
-| | extracted | 26.5 | 23.4 | 38.9 | no sample row |
+| | extracted | 26.5 | 23.3 | 38.9 | no sample row |
 | fs_error_pct (at most 5) | schematic | 0.20 | 0.20 | 0.24 | no sample row (1.24) |
 | | extracted | 0.18 | 0.17 | 0.21 | no sample row (1.06) |
 | rt_error_pct (at most 20, tt) | schematic | 15.8 | (17.5) | (15.5) | (16.2) |
 | | extracted | 16.1 | (18.0) | (15.8) | (16.3) |
 | jitter_error_pct (at most 15, tt) | schematic | 1.60 | | | |
-| | extracted | 1.64 | | | |
+| | extracted | 0.96 | | | |
 | hd3_dbc (stretch, at most -70) | schematic | -112.0 | -114.1 | -109.8 | |
 | | extracted | -111.9 | -114.1 | -109.8 | |
 | tau_error_pct (stretch, at most 10) | schematic | 2.5 | 37.8 | 24.2 | |
 | | extracted | 6.9 | 43.0 | 20.6 | |
 
 Figures in parentheses are printed where no row reads them. Every row holds
-after extraction at every corner and sample. The samples of the extracted
+after extraction at every corner and sample. Run L, before the op-amp's
+mirrored input nodes, read within 0.1 of these everywhere except
+jitter_error_pct, 1.64 %. The samples of the extracted
 view no longer run the 136-period full-scale transient, so cm_error_mv has
 no sample figure there.
 
 Run M is `signoff run signoff/integrator_crossings_sky130.toml` of
-2026-12-24 with both cells drawn as above. The loop rows hold at both
-crossings (UGBW 10.31 MHz at fast_hot_low_high, phase margin 58.0 degrees at
+2026-12-24 with both cells drawn as in run L, and run T the same on the
+layout of run S. In run T the loop rows hold at both crossings (UGBW
+10.30 MHz at fast_hot_low_high, phase margin 57.9 degrees at
 slow_cold_low), and so do noise, supply, cm_error_mv and fs_error_pct at the
 slow and cold crossings. PSRR misses there: 47.2 dB at slow_cold_low and
-47.7 dB at slow_cold_high, against 50.5 dB on the schematic at slow_cold_low
+47.8 dB at slow_cold_high (47.2 and 47.7 dB in run M), against 50.5 dB on the schematic at slow_cold_low
 (run Q below; 51.2 dB in the run of 2026-12-23, before Step 6 added the drawn
 parts' dummies to the schematic and redrew XCM). That row stands in
 signoff/pending.
 
 We traced the loss with the bench at slow_cold_low on edited copies of the
-merged netlist (run Q, scratch ngspice runs of the bench cut after PSRR,
+merged netlist of run L's layout (run Q, scratch ngspice runs of the bench cut after PSRR,
 which read 0.3 dB below run M: 46.9 dB on the unedited copy).
 Removing every wiring capacitor gives back only 0.4 dB (47.4 dB), and adding
 the largest vdd-to-sumn wiring capacitance (22 fF) to the schematic costs it
