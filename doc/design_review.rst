@@ -812,3 +812,175 @@ after extraction" under "Integrator layout"):
 - L9. dnd carries 417 um^2 of junction, 234 of them on the sink rows' end
   dummies, and that junction, not its wiring, is what costs PSRR 2.2 dB at
   the slow and cold crossing, where the row misses.
+
+Review of the DAC and loop repair
+---------------------------------
+
+The review of the signed-off integrator (3a039f8) found five faults, S1 to S5,
+each with a run on its merged extracted netlist. The change that mends them
+was given to one fresh reviewer with the requirements, the plan and the
+change only (PMOS sink switches on the inverted drives, twelve coupling units
+and 40 um nulling segments in the op-amp's output stage, the block-loop
+bench, the bypass returns in a pin table, mult= in the schematics). The
+reviewer worked by hand and with short runs on the kit models and raised D1
+to D8. The change reviewed had 42 um nulling segments, and D2 moved it to 40
+um. The figures are from the sky130 design note, section "DAC and loop
+repair": run U is the whole signoff of the integrator after the repair, run V
+its crossings configuration, run W the six crossings explored, run X the
+schematic samples, run Y the runs on the netlist of 3a039f8 and on edited
+copies of it, and run Z the runs on edited copies of the repaired netlist and
+bench (segment scan, output offsets, bypass returns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1. PSRR is missed at ss, -40 C and 1.62 V after extraction
+     - 47.2 dB with the passives low and 47.8 dB with them high, 52.1 dB at
+       ff, -40 C, 1.98 V with them high. The NMOS sink switch's gate is the
+       up drive on vdd, and at that crossing the on switch acts as a source
+       follower, so dnd follows vdd at 0.42 V/V and its junction turns that
+       into current into sump.
+     - high
+     - Low-Vt PMOS sink switches (four fingers of 8/0.35 um) on the inverted
+       drives upb, dnb and rzb, so the switch that is on has its gate on vss.
+       PSRR reads at least 55.1 dB at the three corners and six crossings
+       (runs U, V and W) and 56.9 dB over the 30 samples.
+     - psrr_db in signoff/integrator_sky130.toml and at five crossings in
+       signoff/integrator_crossings_sky130.toml, and psrr_db_mc (50 dB over
+       the samples), in CI.
+   * - S2. The loop inside the block misses 10 MHz during a DAC pulse
+     - Broken at the bottom plates of C_o, 9.34 MHz at slow_hot and 9.46 MHz
+       at ff, 125 C, 1.62 V with the passives high, and 55.3 deg at ss, -40
+       C, 1.62 V with them low (run Y). In the static up state the PMOS
+       output device of the side that sinks I_fb drops to about 45 uA and its
+       g_m to 0.62 mS at slow_hot, and an ideal I_fb drawn from the summing
+       nodes alone costs the loop 0.93 MHz there.
+     - high
+     - The class-AB coupling capacitor from four to twelve 4 x 4 um units a
+       side, so the NMOS sink brings its g_m to the crossing, and the nulling
+       segments from 36 to 40 um. The pulse state reads at least 10.35 MHz
+       and 57.2 deg at the three corners and six crossings, the return to
+       zero at least 11.15 MHz and 58.6 deg. The op-amp alone gains 0.9 MHz
+       at slow_hot (11.19 MHz).
+     - The eight block-loop rows of signoff/integrator_sky130.toml (three
+       corners and 30 samples) and the four of the crossings configuration
+       (six crossings), in CI.
+   * - S3. The wiring of the degeneration paths eats the DAC's full scale
+     - With the measured 92.5, 128.6, 109.8 and 109.3 Ohm put into the
+       schematic, fs_error_pct reads 4.08 % at ss, -40 C, 1.62 V with the
+       passives low, before mismatch.
+     - medium
+     - Not in this repair. The floorplan of the DAC is the next repair.
+     - fs_error_pct after extraction (1.34 % at that crossing, run V), which
+       "c" extraction does not see the wiring in.
+   * - S4. The return of the dacp bypass is stated nowhere
+     - With the 1 uF from dacp returned to vss, PSRR reads -2.6 dB at tt.
+     - medium
+     - A pin table in the design note: 1 uF from dacp to vdd and from dacn to
+       vss. With dacp returned to vss PSRR reads -2.2 to -2.9 dB, with dacp
+       open 7.1 to 12.3 dB, and with dacn returned to vdd 2.3 to 2.6 dB, at
+       the three corners and the two slow and cold crossings (run Z). An on-chip MiM
+       of 20 or 100 pF in place of the external part reads 14.3 or 26.0 dB at
+       tt, so the external part stays.
+     - The benches place the returns as the pin table states.
+   * - S5. Schematic samples draw one finger's mismatch for a whole device
+     - Kit devices with m= and no mult= draw the mismatch of one finger for
+       all of them, sqrt(m) too much (ten times for the input pair).
+     - medium
+     - mult= beside every m= on kit devices in both schematics.
+     - Run X in the design note, schematic samples with and without mult=.
+   * - D1. The block loop judges only the differential loop
+     - On a model of ideal elements the differential reading in the pulse
+       state moved with the common-mode loop (7.6 MHz and 52 deg against
+       10.3 MHz and 61 deg for a tenth of the CMFB gain), and an unstable
+       common-mode loop left the differential figures clean. No second
+       simulation was given.
+     - medium
+     - The bench also drives the op-amp's common-mode reference alone (moved
+       to a net of its own) and reads v(cms)/v(cmref) = T/(1 + T). The
+       phase-margin rows take the lower of the two loops. On the schematic at
+       tt the return-to-zero figures agree with the op-amp alone in
+       benches/loop.sp within 0.1 MHz and 0.2 deg.
+     - tests/test_block_loop.py: the stand-in integrator against its analytic
+       loops, and the schematic against benches/loop.sp at tt.
+   * - D2. The gain margin falls, and the nulling resistor sits near a
+       failing length
+     - With 42 um segments the gain margin read 4.3 dB at ff, -40 C, 1.98 V
+       with the passives high (6.6 dB before), and 48 um segments took the
+       phase margin at the cold, high-passive crossings to 49.5 deg.
+     - medium
+     - 40 um segments. The block loop keeps at least 4.8 dB of gain margin
+       in return to zero and 6.1 dB in a pulse, the op-amp alone 3.9 dB at
+       that crossing (4.7 dB before). At the three corners the figures are
+       7.3 and 6.2 dB or more. No length from 36 to 44 um keeps 6 dB in
+       return to zero at that crossing (36 um reads 5.7 dB and 9.96 MHz in a
+       pulse at slow_hot, run Z). The gain margin stays a figure, not a row.
+     - The gain margins printed by both loop benches at every corner, and
+       the segment scan in the design note.
+   * - D3. The larger coupling capacitor trades PSRR, and PSRR over the
+       samples is not reported
+     - At 100 kHz the coupling network passes 0.089 of the first-stage
+       node's ripple to the sink gate, against 0.030 before. Sixteen units
+       read 53.8 dB at one crossing.
+     - medium
+     - Twelve units. PSRR reads 56.9 dB or more over the 30 samples, and
+       psrr_db_mc holds the samples to 50 dB.
+     - psrr_db_mc in CI.
+   * - D4. Jitter, HD3, DRC and LVS were not rerun
+     - Each inverter now drives five times its old gate load, and the
+       output-stage change alters the charge lost through R_in.
+     - medium
+     - Every signoff run judges them. jitter_error_pct reads 1.16 % and hd3
+       -109.8 dBc at worst (run U), and DRC and LVS pass on both cells. The
+       inverters keep their sizes (edges of 0.17 to 0.34 ns at ss, -40 C,
+       1.62 V in the reviewer's runs, against 177 ns of pulse).
+     - The integrator configuration in CI.
+   * - D5. Four rows keep less than a tenth of margin
+     - Supply, pulse bandwidth and both phase margins.
+     - medium
+     - The crossings configuration holds every crossing where a row keeps
+       less than a tenth: the integrator's rows at the five crossings at
+       1.62 V, and the loop rows of both benches at all six. Its step is
+       timed in the CI table of the design note.
+     - signoff/integrator_crossings_sky130.toml in CI.
+   * - D6. The sink switches' n-well on vdd is the remaining supply path
+     - The reviewer's split puts the sink path at 60.8 dB at ss, -40 C,
+       1.98 V, which no crossing holds.
+     - low
+     - Measured: PSRR reads 64.5 dB (passives low) and 61.3 dB (high) there
+       (run W), so nothing is held.
+     - The design note's table of run W.
+   * - D7. The pulse state is measured with the outputs at vcm only
+     - Each output ramps 0.25 V during a pulse.
+     - low
+     - Measured with bench-only sources that hold the outputs 0.25 V apart
+       in either sign: 10.18 and 10.44 MHz at slow_hot against 10.35 MHz,
+       and 57.2 and 57.3 deg at ss, -40 C, 1.62 V, passives low, against
+       57.2 deg (run Z). The rows keep the outputs at vcm.
+     - The design note's table.
+   * - D8. The dacp return rests on a board capacitor
+     - A return to vss removes the rejection, and no figure was given for a
+       wrong or open return.
+     - low
+     - As S4.
+     - As S4.
+
+The reviewer's verdict on SG13G2 at 1.08 V, from runs on the sg13g2 models:
+the PMOS sink switch on a vss-level gate carries over only with each switch's
+n-well tied to its own source. With the n-well on vdd it uses 68 of the 75 mV
+that the sink's compliance leaves, gives 49.1 dB on its own and carries only
+16.6 of the 25 uA at ss, -40 C, 1.32 V. A source-tied well needs an exception
+in the ring check, which ties every n-well ring to vdd. The degenerated PMOS
+source with its cascode does not fit (compliance 0.526 V against a 0.6 V
+summing node), while the source without the cascode does, with 0.11 to 0.16
+V left for its switch. The NMOS sink fits only just (knee 0.525 to 0.537 V),
+so Step 8 widens it or trades degeneration against the noise budget. The
+output-stage change carries over (g_m 1.14 mS at 59 uA against 0.83 mS
+needed). The sky130 NMOS switch on the vdd drive repeats the fault there
+(0.48 V/V).

@@ -7,7 +7,13 @@ ROOT = Path(__file__).resolve().parent.parent
 HELD = ROOT / "signoff" / "integrator_crossings_sky130.toml"
 EXPLORED = ROOT / "signoff" / "crossings_sky130.toml"
 LOCKED = ROOT / "signoff" / "integrator_sky130.limits.toml"
+SIGNED = ROOT / "signoff" / "integrator_sky130.toml"
 LIMIT_KEYS = ("figure", "min", "max", "unit")
+BOUND_KEYS = ("min", "max", "unit")
+
+# Rows of our own, the specification's row whose limit each takes, and the bench of its figure.
+OWN_ROWS = {"block_ugbw_": ("ugbw_mhz", "block_loop."), "block_phase_margin_": ("phase_margin_deg", "block_loop."),
+            "psrr_db_mc": ("psrr_db", "integrator.psrr_db")}
 
 
 def load(path):
@@ -22,12 +28,20 @@ def limit_mismatches(config, locked):
     found = []
     for row in config.get("spec", []):
         name = row.get("name")
-        if name not in rows:
+        own, bench = next((taken for prefix, taken in OWN_ROWS.items() if name.startswith(prefix)), (None, None))
+        if own is not None:
+            if not row.get("figure", "").startswith(bench):
+                found.append(f"{name}: figure {row.get('figure')!r} is not one of {bench.rstrip('.')}")
+            for key in BOUND_KEYS:
+                if row.get(key) != rows[own].get(key):
+                    found.append(f"{name}: {key} {row.get(key)!r} against {rows[own].get(key)!r}")
+        elif name not in rows:
             found.append(f"{name}: no locked row of that name")
             continue
-        for key in LIMIT_KEYS:
-            if row.get(key) != rows[name].get(key):
-                found.append(f"{name}: {key} {row.get(key)!r} against {rows[name].get(key)!r}")
+        else:
+            for key in LIMIT_KEYS:
+                if row.get(key) != rows[name].get(key):
+                    found.append(f"{name}: {key} {row.get(key)!r} against {rows[name].get(key)!r}")
         for corner in row.get("corners", []):
             if corner not in corners:
                 found.append(f"{name}: corner {corner} is not defined")
@@ -53,6 +67,27 @@ def corner_mismatches(config, explored):
 
 def test_held_rows_carry_the_locked_limits():
     assert limit_mismatches(load(HELD), load(LOCKED)) == []
+
+
+def test_rows_of_our_own_carry_the_locked_limits():
+    signed = load(SIGNED)
+    own = [row for row in signed["spec"] if row["name"].startswith(tuple(OWN_ROWS))]
+    assert len(own) == 9
+    assert limit_mismatches({"spec": own, "corner": signed.get("corner", [])}, load(LOCKED)) == []
+
+
+def test_a_block_loop_row_past_its_limit_or_on_another_bench_is_found():
+    for value, figure in ((9.99, "block_loop.ugbw_rz_mhz"), (10.01, "block_loop.ugbw_rz_mhz"), (10, "loop.ugbw_mhz")):
+        row = {"name": "block_ugbw_rz_mhz", "figure": figure, "min": value, "unit": "MHz"}
+        found = limit_mismatches({"spec": [row]}, load(LOCKED))
+        assert len(found) == 1
+        assert ("is not one of block_loop" in found[0]) == (figure == "loop.ugbw_mhz")
+
+
+@pytest.mark.parametrize("value", [49.9, 50.1])
+def test_the_psrr_sample_row_just_off_the_binding_limit_is_found(value):
+    row = {"name": "psrr_db_mc", "figure": "integrator.psrr_db", "min": value, "unit": "dB", "samples": 30}
+    assert limit_mismatches({"spec": [row]}, load(LOCKED)) == [f"psrr_db_mc: min {value} against 50"]
 
 
 def test_held_corners_are_the_explored_crossings():

@@ -12,8 +12,8 @@ XRIN1 inn rin1 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRIN2 rin1 sumn vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 
 * INTEGRATING CAPACITORS
-XCOP sump outn sky130_fd_pr__cap_mim_m3_1 w=30.25 l=30.25 m=16
-XCON sumn outp sky130_fd_pr__cap_mim_m3_1 w=30.25 l=30.25 m=16
+XCOP sump outn sky130_fd_pr__cap_mim_m3_1 w=30.25 l=30.25 m=16 mult=16
+XCON sumn outp sky130_fd_pr__cap_mim_m3_1 w=30.25 l=30.25 m=16 mult=16
 
 * DAC REFERENCE
 * The loop holds rs at vcm, so 36 units carry I_r = vcm/(18 R_in) and the DAC,
@@ -23,13 +23,13 @@ XCON sumn outp sky130_fd_pr__cap_mim_m3_1 w=30.25 l=30.25 m=16
 * the loop crossing at 5 MHz with negative margin, and it oscillated at every
 * corner. XMR is eight units wide to stay in saturation at ss and -40 C, where pd
 * sits at 0.09 V.
-XMOT otail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=1
-XMOA od vcm otail vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1
-XMOB og rs otail vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1
-XMOC od od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=1
-XMOD og od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=1
-XMR pd og vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8
-XCM og pd sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 m=8
+XMOT otail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=1 mult=1
+XMOA od vcm otail vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1 mult=1
+XMOB og rs otail vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1 mult=1
+XMOC od od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=1 mult=1
+XMOD og od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=1 mult=1
+XMR pd og vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8 mult=8
+XCM og pd sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 m=8 mult=8
 XRPD1 vdd rpd1 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPD2 rpd1 rpd2 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPD3 rpd2 rpd3 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
@@ -40,7 +40,7 @@ XRPD7 rpd6 rpd7 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPD8 rpd7 rpd8 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPD9 rpd8 rpd9 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPD10 rpd9 pds vss sky130_fd_pr__res_high_po w=1.41 l=24.85
-XMPD pd pd pds vdd sky130_fd_pr__pfet_01v8 w=10 l=5 m=8
+XMPD pd pd pds vdd sky130_fd_pr__pfet_01v8 w=10 l=5 m=8 mult=8
 XRPA1 vdd rpa1 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPA2 rpa1 rpa2 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPA3 rpa2 rpa3 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
@@ -51,7 +51,7 @@ XRPA7 rpa6 rpa7 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPA8 rpa7 rpa8 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPA9 rpa8 rpa9 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPA10 rpa9 pas vss sky130_fd_pr__res_high_po w=1.41 l=24.85
-XMPA rs pd pas vdd sky130_fd_pr__pfet_01v8 w=10 l=5 m=8
+XMPA rs pd pas vdd sky130_fd_pr__pfet_01v8 w=10 l=5 m=8 mult=8
 XRREF1 rs rref1 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRREF2 rref1 rref2 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRREF3 rref2 rref3 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
@@ -98,8 +98,8 @@ XRPB7 rpb6 rpb7 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPB8 rpb7 rpb8 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPB9 rpb8 rpb9 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRPB10 rpb9 pbs vss sky130_fd_pr__res_high_po w=1.41 l=24.85
-XMPB nd pd pbs vdd sky130_fd_pr__pfet_01v8 w=10 l=5 m=8
-XMND nd nd nds vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4
+XMPB nd pd pbs vdd sky130_fd_pr__pfet_01v8 w=10 l=5 m=8 mult=8
+XMND nd nd nds vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 mult=4
 XRND1 nds rnd1 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRND2 rnd1 rnd2 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRND3 rnd2 rnd3 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
@@ -135,8 +135,8 @@ XRFN nd dacn vss sky130_fd_pr__res_high_po w=0.35 l=200
 * capacitance from coupling supply ripple into the summing node. The cascode is
 * no wider, because its own drain junction to the n-well couples vdd into dpd.
 XRDP vdd dps vss sky130_fd_pr__res_high_po w=1.41 l=24.85
-XMDP dpc dacp dps vdd sky130_fd_pr__pfet_01v8 w=10 l=5 m=80
-XMDC dpd dacp dpc vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=20
+XMDP dpc dacp dps vdd sky130_fd_pr__pfet_01v8 w=10 l=5 m=80 mult=80
+XMDC dpd dacp dpc vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=20 mult=20
 
 * SOURCE SWITCHES
 * Low-Vt, because a regular-Vt switch with its n-well on vdd has |V_th| above vcm at
@@ -146,21 +146,20 @@ XSPD dpd dnb sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 XSPZ dpd rzb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 
 * NMOS SINK
-* The switches are low-Vt. In saturation a switch's source follows its gate, which
-* the drive ties to vdd, and the capacitance of dnd turns that ripple into current
-* into the summing node. A regular-Vt switch saturates wherever its threshold with
-* body effect passes vdd - vcm (0.72 V at 1.62 V), whatever its width. The width
-* balances the two ends: a wider switch sits deeper in triode at ss and -40 C, and
-* a narrower one puts less capacitance on dnd at the other corners.
+* The sink steers through low-Vt PMOS switches on the inverted drives, as the source
+* does. The switch that is on then has its gate on vss and V_sg = vcm, so supply ripple
+* never reaches its channel. An NMOS switch on a drive from vdd saturates at ss, -40 C
+* and 1.62 V and its source follows the ripple, which dnd's junction turns into
+* current into the summing node.
 XRDN1 dns rdn1 vss sky130_fd_pr__res_high_po w=1.41 l=24.85
 XRDN2 rdn1 vss vss sky130_fd_pr__res_high_po w=1.41 l=24.85
-XMDN dnd dacn dns vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=40
-XSNU sump up dnd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=16
-XSND sumn dn dnd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=16
-XSNZ vcm rz dnd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=16
+XMDN dnd dacn dns vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=40 mult=40
+XSNU dnd upb sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=4 mult=4
+XSND dnd dnb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=4 mult=4
+XSNZ dnd rzb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=4 mult=4
 
 * SWITCH DRIVERS
-* The source switches are PMOS, so they take the inverted drives.
+* Every switch is PMOS, so every switch takes the inverted drives.
 XIUP upb up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XIUN upb up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XIDP dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
@@ -171,12 +170,12 @@ XIZN rzb rz vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * DUMMIES
 * The dummy gates that close each diffusion island of the drawn parts, tied off to the rail.
 * Written by `motlay dummies motlay_integrator --kit sky130`, and held equal to it by a test.
-XD1_switch_nu sump vss sump vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
-XD2_switch_nu sump vss sump vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
-XD1_switch_nz vcm vss vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
-XD2_switch_nz vcm vss vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
-XD1_switch_nd sumn vss sumn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
-XD2_switch_nd sumn vss sumn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
+XD1_switch_su sump vdd sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XD2_switch_su sump vdd sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XD1_switch_sz vcm vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XD2_switch_sz vcm vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XD1_switch_sd sumn vdd sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XD2_switch_sd sumn vdd sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 XD1_switch_pd dpd vdd dpd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 XD2_switch_pd sump vdd sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 XD1_switch_pz dpd vdd dpd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35

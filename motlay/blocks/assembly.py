@@ -199,6 +199,8 @@ def assemble(kit: Kit, made: dict[str, Part], plan: Plan) -> Block:
         report = merged(report, extra)
         pins.append(leg)
 
+    fill_notches(canvas, ("met2", "met3", "met4"))
+
     # LABELS
     # Every net of the schematic is labelled, not only the ports, because the benches probe
     # and nodeset inner nets and a layout fault keeps only the names that the top cell labels.
@@ -222,6 +224,28 @@ def assemble(kit: Kit, made: dict[str, Part], plan: Plan) -> Block:
                      "widths": widths, "paired_paths": paired_paths,
                      "legs": {leg.net: [(leg.x, leg.y)] for leg in legs}}
     return block
+
+
+def fill_notches(canvas: Canvas, layers: tuple[str, ...], rounds: int = 10):
+    """Fills every notch narrower than the layer's spacing with the box of its two edges.
+
+    A via pad that stands a little past a wire of its own net leaves such a notch, which the
+    spacing rule counts as a space. Any other net's metal in that gap would break the rule
+    against both sides already, so the fill touches no other net. A fill can leave a smaller
+    notch against the next shape of the net, so the fill repeats until none is left."""
+    for name in layers:
+        index = canvas.index(name)
+        for _ in range(rounds):
+            notches = kdb.Region(canvas.cell.shapes(index)).notch_check(canvas.kit.rule(f"{name}.space"))
+            if notches.is_empty():
+                break
+            grid = canvas.kit.grid
+            for pair in notches.each():
+                box = pair.bbox()
+                canvas.cell.shapes(index).insert(kdb.Box(box.left // grid * grid, box.bottom // grid * grid,
+                                                         -(-box.right // grid) * grid, -(-box.top // grid) * grid))
+        else:
+            raise ValueError(f"{name} keeps notches after {rounds} rounds of filling")
 
 
 def macro_stubs(part: Part, pairs: list[tuple[str, str]]) -> tuple[list[route.Pin], list[route.Pin]]:

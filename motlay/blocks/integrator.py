@@ -64,10 +64,12 @@ def parts(kit: Kit) -> dict[str, Part]:
         {"ap": "inn", "an": "sumn", "bp": "inp", "bn": "sump"})
 
     # STEERING SWITCHES
-    sink = switch(kit, "integrator_switch_n", "nfet_lvt", 16000, 150, 16)
-    add(sink, {"d": "sump", "g": "up", "s": "dnd"}, name="integrator_switch_nu")
-    add(sink, {"d": "vcm", "g": "rz", "s": "dnd"}, name="integrator_switch_nz")
-    add(sink, {"d": "sumn", "g": "dn", "s": "dnd"}, name="integrator_switch_nd", mirror=True)
+    # Both banks steer through PMOS switches on the inverted drives, so the switch that is on
+    # has its gate on vss and no supply ripple reaches its channel.
+    sink = switch(kit, "integrator_switch_s", "pfet_lvt", 8000, 350, 4)
+    add(sink, {"d": "sump", "g": "upb", "s": "dnd"}, name="integrator_switch_su")
+    add(sink, {"d": "vcm", "g": "rzb", "s": "dnd"}, name="integrator_switch_sz")
+    add(sink, {"d": "sumn", "g": "dnb", "s": "dnd"}, name="integrator_switch_sd", mirror=True)
     source = switch(kit, "integrator_switch_p", "pfet_lvt", 8000, 350, 1)
     add(source, {"d": "sump", "g": "dnb", "s": "dpd"}, name="integrator_switch_pd")
     add(source, {"d": "vcm", "g": "rzb", "s": "dpd"}, name="integrator_switch_pz")
@@ -115,7 +117,7 @@ FLOORPLAN = [
     ["integrator_opamp"],
     ["integrator_cap"],
     ["integrator_res_in"],
-    ["integrator_switch_nu", "integrator_switch_nz", "integrator_switch_nd"],
+    ["integrator_switch_su", "integrator_switch_sz", "integrator_switch_sd"],
     ["integrator_driver_n", "integrator_driver_p"],
     ["integrator_switch_pd", "integrator_switch_pz", "integrator_switch_pu"],
     ["integrator_dac_cascode"],
@@ -135,7 +137,7 @@ PLAN = Plan(
               (("integrator_cap", "ba"), ("integrator_cap", "bb")),
               (("integrator_res_in", "ap"), ("integrator_res_in", "bp")),
               (("integrator_res_in", "an"), ("integrator_res_in", "bn")),
-              (("integrator_switch_nu", "d"), ("integrator_switch_nd", "d")),
+              (("integrator_switch_su", "d"), ("integrator_switch_sd", "d")),
               (("integrator_switch_pd", "d"), ("integrator_switch_pu", "d"))],
     keepouts=["integrator_opamp", "integrator_res_in", "integrator_res_ref", "integrator_res_filter"],
     max_ripups=60,

@@ -51,8 +51,12 @@ The kits are read from `$PDK_ROOT` (sky130A, and ihp-sg13g2 once that kit table 
 
 Sign-off is the `signoff` command, a tool this project needs but does not contain. `signoff run signoff/primitives_sky130.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, and our benches on the extracted netlists at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending with its reason. Its fault ring_gap plants tests/faults/ring_gap.patch, which leaves one side out of the n-well ring of one cell (mirror_pfet_1to4), and ring_gap_all plants tests/faults/ring_gap_all.patch, which leaves one side out of every ring. The ring check must fail on both.
 
-`signoff run signoff/integrator_sky130.toml` signs off both layouts, the op-amp and the integrator (DRC, LVS with pins and sizes, extraction), and judges every row of the specification on the extracted netlists at the three corners and over 30 mismatch samples: the loop rows on the op-amp extracted with "rc", and the integrator's rows on the integrator extracted with "c". `make` writes the integrator's netlist from Magic's extraction (`signoff extract`) with the parallel fingers of each device merged into one line by `motlay merge`, which simulates as fast as the schematic, and signoff checks that netlist against the schematic and Magic's capacitance. benches/integrator_post.py finds the transistors of the R_t formula by their terminal nets, because extraction renumbers them. Its faults halved_tail and no_compensation_cap plant tests/faults/halved_tail.patch and tests/faults/no_compensation_cap.patch, which must fail the unity-gain bandwidth and the phase margin rows. Its faults ring_gap_opamp and ring_gap_opamp_block plant tests/faults/ring_gap_part.patch, which opens one side of the ring of one part (opamp_pair_cm) inside the closed block ring, and tests/faults/ring_gap_block.patch, which opens one side of the block ring around closed part rings. ring_gap and ring_gap_block plant the same gaps in the integrator, with tests/faults/ring_gap_integrator_part.patch (one side of the ring of integrator_ref_pair) and tests/faults/ring_gap_integrator_block.patch (one side of the integrator's block ring). The ring check must fail on all four. Because signoff judges the extracted netlists, .ci/run also runs `signoff sim signoff/integrator_sky130.toml BENCH --schematic --samples 0` for every bench, which holds the schematic to the same rows at the three corners and exits 1 on a miss. The sample rows are judged by the signoff run itself.
+`signoff run signoff/integrator_sky130.toml` signs off both layouts, the op-amp and the integrator (DRC, LVS with pins and sizes, extraction), and judges every row of the specification on the extracted netlists at the three corners and over 30 mismatch samples, with both cells extracted with "c" (capacitance only): the loop rows on the op-amp alone, and the integrator's rows on the integrator. `make` writes the integrator's netlist from Magic's extraction (`signoff extract`) with the parallel fingers of each device merged into one line by `motlay merge`, which simulates as fast as the schematic, and signoff checks that netlist against the schematic and Magic's capacitance. benches/integrator_post.py finds the transistors of the R_t formula by their terminal nets, because extraction renumbers them. Its faults halved_tail and no_compensation_cap plant tests/faults/halved_tail.patch and tests/faults/no_compensation_cap.patch, which must fail the unity-gain bandwidth and the phase margin rows. Its faults ring_gap_opamp and ring_gap_opamp_block plant tests/faults/ring_gap_part.patch, which opens one side of the ring of one part (opamp_pair_cm) inside the closed block ring, and tests/faults/ring_gap_block.patch, which opens one side of the block ring around closed part rings. ring_gap and ring_gap_block plant the same gaps in the integrator, with tests/faults/ring_gap_integrator_part.patch (one side of the ring of integrator_ref_pair) and tests/faults/ring_gap_integrator_block.patch (one side of the integrator's block ring). The ring check must fail on all four. Because signoff judges the extracted netlists, .ci/run also runs `signoff sim signoff/integrator_sky130.toml BENCH --schematic --samples 0` for every bench, which holds the schematic to the same rows at the three corners and exits 1 on a miss. The sample rows are judged by the signoff run itself.
 
-The specification's ranges (ss or ff, 1.62 to 1.98 V, -40 to 125 C, passives low or high) allow six corner crossings beyond its three corners. signoff/crossings_sky130.toml and signoff/crossings_primitives_sky130.toml hold them with the locked limits, and `benches/review/crossings` runs each block's shortest bench at every crossing, outside CI. `signoff run signoff/integrator_crossings_sky130.toml` (named integrator_sky130-crossings) holds the integrator's rows at ss, -40 C and 1.62 V with the passives high and low, and the loop rows at the two crossings with the least margin, in CI. Its rows carry the specification's limits, and tests/test_crossings.py holds them equal to the locked ones.
+The configuration holds rows of our own beside the locked ones, with the specification's limits: psrr_db_mc holds PSRR over the 30 samples to the binding 50 dB (the locked psrr_mc_db asks 40 dB, as a stretch row), and eight block-loop rows judge the loop inside the integrator. benches/block_loop.py runs as a command bench on the netlist that signoff simulates. It moves the output-side plates of each C_o (and any extracted capacitance between exactly the same two nets) to a net of their own, cbp and cbn, and moves the op-amp's common-mode reference (the vcm pin of the op-amp in the schematic, the gate of the common-mode pair device on cmr in a flat extraction) to cmref. A differential Middlebrook double injection between each op-amp output and its plates gives the differential return ratio, and an AC source at cmref gives the common-mode one, in return to zero and in the static up state of a pulse. The bench prints the unity-gain bandwidth, the lower of the two phase margins and the gain margin in both states (block_ugbw_rz_mhz, block_phase_margin_pulse_deg and so on). It fails when an operating point leaves a summing node more than 50 mV from vcm, when the up state carries under 1 uA of DAC current or under ten times that of return to zero, and when a sweep has no crossing. tests/test_block_loop.py checks it against the analytic loop of a stand-in integrator and, on the schematic at tt, against the op-amp alone in benches/loop.sp.
+
+The integrator's PSRR rests on the external bypass of the DAC gate lines: 1 uF from dacp to vdd and from dacn to vss, as the benches place them. The pin table of the design note gives the figures with a wrong or missing return.
+
+The specification's ranges (ss or ff, 1.62 to 1.98 V, -40 to 125 C, passives low or high) allow six corner crossings beyond its three corners. signoff/crossings_sky130.toml and signoff/crossings_primitives_sky130.toml hold them with the locked limits, and `benches/review/crossings` runs the benches at every crossing, outside CI. `signoff run signoff/integrator_crossings_sky130.toml` (named integrator_sky130-crossings) holds in CI every crossing where a row keeps less than a tenth of its limit: the integrator's rows at the five crossings with a supply of 1.62 V, and the op-amp's and the block's loop rows at all six. Its rows carry the specification's limits, and tests/test_crossings.py holds them equal to the locked ones.
 
 `bash .ci/run` installs what is missing, runs the tests, builds everything and runs every signoff configuration, then prints signoff/pending.

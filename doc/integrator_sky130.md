@@ -6,10 +6,12 @@ feedback capacitors set R_in*C_o = T_s = 355.1 ns, and a return-to-zero
 current DAC feeds I_fb = vfs/R_in back into the summing nodes. The op-amp
 (motlay_opamp) is a two-stage Miller amplifier with an NMOS input pair, a
 class-AB output stage and a resistive common-mode sense. Both cells are
-hand-written SPICE with the kit's devices only (cells/sky130). The op-amp has
-a layout, drawn from our primitives and wired by our router (see "Op-amp
-layout"), and its loop rows are judged after extraction. The integrator has
-no layout yet, so its rows are schematic figures.
+hand-written SPICE with the kit's devices only (cells/sky130). Both have
+layouts drawn from our primitives and wired by our router (see "Op-amp
+layout" and "Integrator layout"), and every row is judged on the extracted
+netlists, with Magic's capacitance-only ("c") extraction of both cells. The
+sections keep the history of the design, each with the runs it came from.
+"DAC and loop repair" at the end gives the current design's figures.
 
 ## Op-amp
 
@@ -23,22 +25,27 @@ Each second stage is a PMOS common-source device (10/0.25 um, 24 fingers) with
 an NMOS sink. The PMOS device is short and wide, so its V_sg leaves the input
 pair 0.23 V of V_ds above V_dsat at ss, -40 C and 1.62 V (see "Corner crossings"). The sink's
 gate sits at the b7 bias through a 0.35 x 400 um res_high_po resistor (eight
-50 um segments in series) and takes the first-stage node through 64 um^2 of
-MiM capacitor (four 4 x 4 um units), so above about
-1.3 MHz the sink moves with the PMOS device and the stage pushes and pulls.
+50 um segments in series) and takes the first-stage node through 192 um^2 of
+MiM capacitor (twelve 4 x 4 um units), so above about 0.8 MHz the sink moves
+with the PMOS device and the stage pushes and pulls.
 A DAC pulse asks each output for (I_fb + full-scale input current)(1 + (C_L +
 C_c)/C_o), about 71 uA at tt and more at fast_cold, where I_fb is 49.6 uA.
 A class-A stage at 80 uA starves at fast_cold, and the output common mode then
-dips by 70 mV after each pulse. The coupling capacitor is small because the
-first-stage nodes follow vdd, and the current that a larger capacitor draws
-from them costs PSRR. The
+dips by 70 mV after each pulse. During a static pulse the PMOS device of the
+side that sinks I_fb carries about half its idle current, and at slow_hot its
+g_m falls from 1.04 to 0.62 mS, below the 10/R_in that the plan asks of the
+second stage. The coupling capacitor is therefore about three times the sink's
+gate capacitance, so the NMOS device brings nearly its whole g_m to the loop
+crossing. Until the repair it was four units, because the first-stage nodes
+follow vdd and a larger capacitor cost PSRR through the NMOS switches of the
+DAC sink, which the repair removed (see "DAC and loop repair"). The
 sink devices are 1/1 um, so their quiescent current stays within a few
 percent over mismatch. With 0.5 um devices the supply of one sample reached
 307.8 uA.
 
 The Miller capacitors are four 20 x 20 um MiM units on each side, with a
-res_high_po nulling resistor of two 2.85 x 36 um segments in parallel
-(2.85 x 18 um). The resistor is above 1/g_m of the second stage, so its zero
+res_high_po nulling resistor of two 2.85 x 40 um segments in parallel
+(2.85 x 20 um; 36 um segments before the repair). The resistor is above 1/g_m of the second stage, so its zero
 adds phase at the crossing. The Step 2 schematic had one 40 x 40 um plate
 and 2.85 x 13 um, which kept about 8 dB of gain margin
 (benches/review/gain_margin.sp). The longer resistor was taken for the layout,
@@ -72,10 +79,10 @@ operation its pull-down devices carry no current.
 | XM3C, XM4C | pfet | 2/4 | 6 | 7.3 uA | feedback half-loads |
 | XM6P, XM6N | pfet | 10/0.25 | 24 | 79.7 uA at rest | second stages |
 | XM7P, XM7N | nfet | 1/1 | 16 | 79.7 uA at rest | class-AB sinks |
-| XCAP, XCAN | cap_mim_m3_1 | 4/4 | 4 | | sink coupling |
+| XCAP, XCAN | cap_mim_m3_1 | 4/4 | 12 | | sink coupling |
 | XRBP1-8, XRBN1-8 | res_high_po | 0.35/50 | 8 in series | | sink bias resistors |
 | XMP7, XMB7 | pfet, nfet | 5/10, 1/1 | 8, 2 | 9.9 uA | sink bias |
-| XRZP, XRZN | res_high_po | 2.85/36 | 2 in parallel | | nulling resistors |
+| XRZP, XRZN | res_high_po | 2.85/40 | 2 in parallel | | nulling resistors |
 | XCCP, XCCN | cap_mim_m3_1 | 20/20 | 4 | | Miller capacitors |
 | XRSP1-2, XRSN1-2 | res_high_po | 0.35/50 | 2 in series | | common-mode sense |
 | XCSP, XCSN | cap_mim_m3_1 | 4/4 | 4 | | sense feed-forward |
@@ -114,20 +121,18 @@ cascode and sink gates sit on the port side of the filters.
 The PMOS source (XMDP, one unit of degeneration) has a PMOS cascode (XMDC)
 that shares its gate line. The cascode's W/L is five times that of the source,
 so the source keeps 0.15 to 0.21 V of V_sd. The NMOS sink (XMDN) has two units
-of degeneration. The source steers through PMOS switches and the sink through
-NMOS switches, to sump, to sumn, or to the vcm dump in the return-to-zero half.
-The PMOS switches take inverted drives from three small inverters in the cell.
+of degeneration. Both steer through low-Vt PMOS switches, to sump, to sumn, or
+to the vcm dump in the return-to-zero half. Every switch takes the inverted
+drives upb, dnb and rzb from three small inverters in the cell, so the switch
+that is on has its gate on vss and a V_sg of vcm. A regular-Vt PMOS switch
+saturates wherever its threshold with body effect is above vcm, which it is at
+ss, -40 C and 1.62 V.
 
-The switch drives are logic levels on vdd, so the gate of the sink switch that
-is on carries the supply ripple. Near saturation its source follows the gate,
-and the capacitance of the sink's drain node turns that into current into the
-summing node. Every switch is low-Vt. A regular-Vt NMOS switch saturates
-wherever its threshold with body effect is above vdd - vcm, and a regular-Vt
-PMOS switch wherever its threshold is above vcm, which both are at ss, -40 C
-and 1.62 V whatever their width. The sink switches are sixteen fingers of
-16/0.15 um. A wider switch sits deeper in triode at the slow and cold
-crossing, and a narrower one puts less capacitance on the sink's drain at the
-other corners.
+The sink switches were NMOS devices on the vdd-level drives until the repair
+(see "DAC and loop repair"). The gate of the one that was on carried the
+supply ripple, near saturation its source followed the gate, and the junction
+capacitance of the sink's drain node dnd turned that into current into the
+summing node.
 
 | device | type | W/L (um) | fingers | function |
 |---|---|---|---|---|
@@ -145,7 +150,7 @@ other corners.
 | XMDC | pfet | 10/0.25 | 20 | source cascode |
 | XSPU, XSPD, XSPZ | pfet_01v8_lvt | 8/0.35 | 1 | source switches |
 | XMDN | nfet | 10/10 | 40 | DAC sink, 2 units |
-| XSNU, XSND, XSNZ | nfet_01v8_lvt | 16/0.15 | 16 | sink switches |
+| XSNU, XSND, XSNZ | pfet_01v8_lvt | 8/0.35 | 4 | sink switches |
 
 ## Changes to the plan
 
@@ -199,9 +204,10 @@ on vss and each PMOS device in an n-well ring on vdd.
 | opamp_start_up, opamp_start_down | one device in its ring | XMSU, XMSD |
 | opamp_res_bias | resistor array, 0.35 x 50 um, 8 in series | XRBP, XRBN |
 | opamp_res_sense | resistor array, 0.35 x 50 um, 2 in series | XRSP, XRSN |
-| opamp_res_zero | resistor array, 2.85 x 36 um, 2 in parallel | XRZP, XRZN |
+| opamp_res_zero | resistor array, 2.85 x 40 um, 2 in parallel | XRZP, XRZN |
 | opamp_cap_miller | capacitor array, 20 um units, 2 x 4 | XCCP, XCCN |
-| opamp_cap_couple, opamp_cap_sense | capacitor array, 4 um units, 2 x 4 | XCAP, XCAN, XCSP, XCSN |
+| opamp_cap_couple | capacitor array, 4 um units, 4 x 6 | XCAP, XCAN |
+| opamp_cap_sense | capacitor array, 4 um units, 2 x 4 | XCSP, XCSN |
 
 The schematic was revised to what is drawn. Device widths were halved and
 counts doubled where a bank needs even counts, the long resistors became
@@ -371,7 +377,7 @@ against the XOA instance of the schematic.
 | integrator_opamp | motlay_opamp, mirrored | XOA |
 | integrator_cap | capacitor array, 30.25 um units, 4 x 8 in a ring of dummies | XCOP, XCON |
 | integrator_res_in | resistor cross-quad, A B over B A, two units each | XRIP1/2, XRIN1/2 |
-| integrator_switch_nu, _nz, _nd | one nfet_01v8_lvt 16/0.15, 16 fingers; _nd mirrored | XSNU, XSNZ, XSND |
+| integrator_switch_su, _sz, _sd | one pfet_01v8_lvt 8/0.35, 4 fingers; _sd mirrored | XSNU, XSNZ, XSND |
 | integrator_driver_n, _p | bank, nfet 0.5/0.15 and pfet 1/0.15 | XIUN, XIDN, XIZN, XIUP, XIDP, XIZP |
 | integrator_switch_pd, _pz, _pu | one pfet_01v8_lvt 8/0.35; _pu mirrored | XSPD, XSPZ, XSPU |
 | integrator_dac_cascode | pfet 10/0.25, 20 fingers | XMDC |
