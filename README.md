@@ -57,6 +57,6 @@ The configuration holds rows of our own beside the locked ones, with the specifi
 
 The integrator's PSRR rests on the external bypass of the DAC gate lines: 1 uF from dacp to vdd and from dacn to vss, as the benches place them. The pin table of the design note gives the figures with a wrong or missing return.
 
-The specification's ranges (ss or ff, 1.62 to 1.98 V, -40 to 125 C, passives low or high) allow six corner crossings beyond its three corners. signoff/crossings_sky130.toml and signoff/crossings_primitives_sky130.toml hold them with the locked limits, and `benches/review/crossings` runs the benches at every crossing, outside CI. `signoff run signoff/integrator_crossings_sky130.toml` (named integrator_sky130-crossings) holds in CI every crossing where a row keeps less than a tenth of its limit: the integrator's rows at the five crossings with a supply of 1.62 V, and the op-amp's and the block's loop rows at all six. Its rows carry the specification's limits, and tests/test_crossings.py holds them equal to the locked ones.
+The specification's ranges (ss or ff, 1.62 to 1.98 V, -40 to 125 C, passives low or high) allow six corner crossings beyond its three corners. signoff/crossings_sky130.toml and signoff/crossings_primitives_sky130.toml hold them with the locked limits, and `benches/review/crossings` runs the benches at every crossing, outside CI. `signoff run signoff/integrator_crossings_sky130.toml` (named integrator_sky130-crossings) holds in CI every crossing where a row keeps less than a tenth of its limit: the integrator's rows at the five crossings with a supply of 1.62 V, and the op-amp's and the block's loop rows at all six. Its rows carry the specification's limits, and tests/test_crossings.py holds them equal to the locked ones. `.ci/run` also runs its loop and block_loop benches on the schematic at all six crossings (`signoff sim signoff/integrator_crossings_sky130.toml loop block_loop --schematic --samples 0`), because the schematic has no wiring capacitance to roll off the loop above its crossing, and a miss there fails CI unless signoff/pending holds motlay:check:schematic-crossings-sky130.
 
 `bash .ci/run` installs what is missing, runs the tests, builds everything and runs every signoff configuration, then prints signoff/pending.
