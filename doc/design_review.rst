@@ -895,6 +895,11 @@ bench (segment scan, output offsets, bypass returns).
      - medium
      - mult= beside every m= on kit devices in both schematics.
      - Run X in the design note, schematic samples with and without mult=.
+   * - S6. The schematic's loop misses 55 deg at -40 C, passives high
+     - 42.3 deg alone, 35.7 deg in the block, at ff, 1.98 V.
+     - high
+     - Input-pair neutralization, 46 um nulling segments, 19 um Miller units.
+     - The schematic crossing check in CI.
    * - D1. The block loop judges only the differential loop
      - On a model of ideal elements the differential reading in the pulse
        state moved with the common-mode loop (7.6 MHz and 52 deg against
@@ -984,3 +989,48 @@ so Step 8 widens it or trades degeneration against the noise budget. The
 output-stage change carries over (g_m 1.14 mS at 59 uA against 0.83 mS
 needed). The sky130 NMOS switch on the vdd drive repeats the fault there
 (0.48 V/V).
+
+Review of the input-pair neutralization
+---------------------------------------
+
+The mend of S6 adds two cross-coupled MiM capacitors to the op-amp's input
+pair, from each input to the opposite first-stage node, and moves the
+nulling segments to 46 um and the Miller units to 19 um. It was given to one
+fresh reviewer with the requirements, the plan and the change only (the
+op-amp schematic, its difference from the previous one and the loop bench).
+The reviewer ran the loop bench on the kit models at the three corners and
+six crossings, swept the capacitance, ran copies of the nfet models with
+other charge partitions, eight mismatch samples, a DAC-pulse transient,
+start-up and noise, and found no row missed on the kit's models. PSRR and
+the layout's parasitics were reasoned, not simulated. The figures of the
+answers are in the sky130 design note, section "DAC and loop repair".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1. The margin at the cold, high-passive crossings rests on the
+       cancellation
+     - With xpart = 0.5 in copies of the nfet models the op-amp alone reads
+       55.2 deg at ff, -40 C, 1.98 V, passives high, and 53.2 deg with R_in
+       and C_o at their corner. Half the capacitance reads 50.6 deg there.
+       40 um segments read 72.5 deg with the same copies.
+     - medium
+     - Kept at 46 um. On the extracted layout 40 um loses 1.6 deg during a
+       pulse at ss, -40 C, 1.62 V, passives low (55.4 deg) and 0.23 MHz at
+       ss, 125 C, 1.62 V, passives low (10.06 MHz). Every row is judged on
+       the kit's partition (xpart = 0).
+     - The schematic crossing check in CI. The partition copies are not run.
+   * - N2. The loop bench holds R_in and C_o nominal
+     - Moved to their corner by hand, they cost 1.9 deg at both cold,
+       high-passive crossings.
+     - low
+     - None in benches/loop.sp. The block-loop bench uses the integrator's
+       own R_in and C_o, which follow the corner, and reads 64.2 deg at ff,
+       -40 C, 1.98 V, passives high on the schematic.
+     - The block-loop rows at every corner and crossing, in CI.

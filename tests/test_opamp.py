@@ -66,7 +66,7 @@ def test_block_ring_without_its_right_side_fails(sky130, block):
     layout = read_gds(gds)
     open_ring(sky130, layout, "right")
     found = misses(sky130, layout)
-    assert any("open substrate ring on vss" in line and "wraps 534 devices" in line for line in found), found
+    assert any("open substrate ring on vss" in line and "wraps 558 devices" in line for line in found), found
     assert any("no closed ring encloses the whole block" in line for line in found), found
     assert not any("not inside" in line for line in found), found
 

@@ -56,10 +56,18 @@ XMP7 b7 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=10 m=8 mult=8
 XMB7 b7 b7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2
 
 * MILLER COMPENSATION
-XRZP a za vss sky130_fd_pr__res_high_po w=2.85 l=40 m=2 mult=2
-XCCP za outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 mult=4
-XRZN b zb vss sky130_fd_pr__res_high_po w=2.85 l=40 m=2 mult=2
-XCCN zb outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 mult=4
+XRZP a za vss sky130_fd_pr__res_high_po w=2.85 l=46 m=2 mult=2
+XCCP za outp sky130_fd_pr__cap_mim_m3_1 w=19 l=19 m=4 mult=4
+XRZN b zb vss sky130_fd_pr__res_high_po w=2.85 l=46 m=2 mult=2
+XCCN zb outn sky130_fd_pr__cap_mim_m3_1 w=19 l=19 m=4 mult=4
+
+* INPUT-PAIR NEUTRALIZATION
+* The kit's charge model gives each input device about 1.1 pF of gate-to-drain
+* transcapacitance. Its feedforward into a and b sets a right-half-plane zero near
+* 65 MHz, which held the loop gain near unity above the nulling zero at -40 C. A
+* capacitor from each input to the opposite first-stage node cancels it.
+XCNP a inn sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 m=4 mult=4
+XCNN b inp sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 m=4 mult=4
 
 * COMMON-MODE SENSE AND FEEDBACK
 XRSP1 outp rsp vss sky130_fd_pr__res_high_po w=0.35 l=50

@@ -50,12 +50,14 @@ def parts(kit: Kit) -> dict[str, Part]:
         {"ap": "b7", "an": "g7p", "bp": "b7", "bn": "g7n"})
     add(resistor_array(kit, "opamp_res_sense", w=350, l=50000, segments=2, resistors=2, connection="series"),
         {"ap": "outp", "an": "cms", "bp": "outn", "bn": "cms"})
-    add(resistor_array(kit, "opamp_res_zero", w=2850, l=40000, segments=2, resistors=2),
+    add(resistor_array(kit, "opamp_res_zero", w=2850, l=46000, segments=2, resistors=2),
         {"ap": "a", "an": "za", "bp": "b", "bn": "zb"})
 
     # CAPACITORS
-    add(capacitor_array(kit, "opamp_cap_miller", unit=20000, rows=2, columns=4),
+    add(capacitor_array(kit, "opamp_cap_miller", unit=19000, rows=2, columns=4),
         {"ta": "za", "ba": "outp", "tb": "zb", "bb": "outn"}, escape=("up", "down"))
+    add(capacitor_array(kit, "opamp_cap_neutral", unit=11300, rows=2, columns=4),
+        {"ta": "a", "ba": "inn", "tb": "b", "bb": "inp"}, escape=("up", "down"))
     add(capacitor_array(kit, "opamp_cap_couple", unit=4000, rows=4, columns=6),
         {"ta": "a", "ba": "g7p", "tb": "b", "bb": "g7n"}, escape=("up", "down"))
     add(capacitor_array(kit, "opamp_cap_sense", unit=4000, rows=2, columns=4),
@@ -65,7 +67,8 @@ def parts(kit: Kit) -> dict[str, Part]:
 
 FLOORPLAN = [
     ["opamp_cap_miller"],
-    ["opamp_res_zero", "opamp_cap_couple", "opamp_cap_sense", "opamp_res_sense", "opamp_res_bias"],
+    ["opamp_res_zero", "opamp_cap_couple", "opamp_cap_neutral", "opamp_cap_sense", "opamp_res_sense",
+     "opamp_res_bias"],
     ["opamp_bank_nfet_sink", "opamp_pair_out", "opamp_bank_pfet_cmfb", "opamp_start_up"],
     ["opamp_pair_in"],
     ["opamp_bank_nfet_bias", "opamp_pair_cm", "opamp_pair_kick", "opamp_start_down"],

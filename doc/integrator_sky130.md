@@ -43,15 +43,26 @@ sink devices are 1/1 um, so their quiescent current stays within a few
 percent over mismatch. With 0.5 um devices the supply of one sample reached
 307.8 uA.
 
-The Miller capacitors are four 20 x 20 um MiM units on each side, with a
-res_high_po nulling resistor of two 2.85 x 40 um segments in parallel
-(2.85 x 20 um; 36 um segments before the repair). The resistor is above 1/g_m of the second stage, so its zero
+The Miller capacitors are four 19 x 19 um MiM units on each side, with a
+res_high_po nulling resistor of two 2.85 x 46 um segments in parallel
+(2.85 x 23 um). The resistor is above 1/g_m of the second stage, so its zero
 adds phase at the crossing. The Step 2 schematic had one 40 x 40 um plate
 and 2.85 x 13 um, which kept about 8 dB of gain margin
 (benches/review/gain_margin.sp). The longer resistor was taken for the layout,
 whose wiring capacitance took the unity-gain bandwidth at slow_hot below
 10 MHz (see "Op-amp layout"). The 1.41 um wide resistor of the class-A
 schematic left 2 dB at fast_cold with the class-AB stage.
+
+Each input device also drives its own drain through the drain-gate
+transcapacitance of the kit's charge model (BSIM4 with xpart = 0), 0.92 to
+1.13 pF for the 100 fingers of a side. That feedforward puts a right-half-plane
+zero near g_m1/C_dg, about 65 MHz at -40 C, which flattens the loop gain above
+the nulling zero. Two cross-coupled MiM capacitors of four 11.3 x 11.3 um units
+each (XCNP, XCNN, about 1.05 pF) take each input to the opposite first-stage
+node and cancel it. With them the loop gain falls through unity once and keeps
+at least 10 dB of gain margin at every corner and crossing on the schematic,
+which lets the nulling resistor be long enough for the bandwidth during a
+pulse at slow_hot. The figures are in "DAC and loop repair".
 
 The output mean is sensed by two res_high_po resistors (0.35 x 100 um as two
 50 um segments in series, about 100 kOhm) with 64 um^2 of MiM capacitor
@@ -82,8 +93,9 @@ operation its pull-down devices carry no current.
 | XCAP, XCAN | cap_mim_m3_1 | 4/4 | 12 | | sink coupling |
 | XRBP1-8, XRBN1-8 | res_high_po | 0.35/50 | 8 in series | | sink bias resistors |
 | XMP7, XMB7 | pfet, nfet | 5/10, 1/1 | 8, 2 | 9.9 uA | sink bias |
-| XRZP, XRZN | res_high_po | 2.85/40 | 2 in parallel | | nulling resistors |
-| XCCP, XCCN | cap_mim_m3_1 | 20/20 | 4 | | Miller capacitors |
+| XRZP, XRZN | res_high_po | 2.85/46 | 2 in parallel | | nulling resistors |
+| XCCP, XCCN | cap_mim_m3_1 | 19/19 | 4 | | Miller capacitors |
+| XCNP, XCNN | cap_mim_m3_1 | 11.3/11.3 | 4 | | input-pair neutralization |
 | XRSP1-2, XRSN1-2 | res_high_po | 0.35/50 | 2 in series | | common-mode sense |
 | XCSP, XCSN | cap_mim_m3_1 | 4/4 | 4 | | sense feed-forward |
 | XMCT | nfet | 4/4 | 8 | 9.6 uA | CMFB tail |
@@ -181,10 +193,14 @@ supply near the class-A figure, not at the 155 uA that the plan expects (P8).
   saw this change alone, and the findings are P13 to P20 of the design review
   table. Wires over resistors (P13) and mirror-image pins (P15) are taken in
   the integrator layout below.
+- The input pair is neutralized by two cross-coupled MiM capacitors, from
+  each input to the opposite first-stage node. A fourth fresh reviewer saw
+  this change alone, and the findings are N1 and N2 of the design review
+  table.
 
 ## Op-amp layout
 
-motlay/blocks/opamp.py places sixteen primitives, brings every port of each
+motlay/blocks/opamp.py places seventeen primitives, brings every port of each
 up to the routing grid and wires them with motlay/route.py. The layout is
 flat, with only the op-amp's ports (and cms, which the loop bench probes)
 labelled, and sits in a substrate ring tied to vss. Every primitive keeps its
@@ -204,8 +220,9 @@ on vss and each PMOS device in an n-well ring on vdd.
 | opamp_start_up, opamp_start_down | one device in its ring | XMSU, XMSD |
 | opamp_res_bias | resistor array, 0.35 x 50 um, 8 in series | XRBP, XRBN |
 | opamp_res_sense | resistor array, 0.35 x 50 um, 2 in series | XRSP, XRSN |
-| opamp_res_zero | resistor array, 2.85 x 40 um, 2 in parallel | XRZP, XRZN |
-| opamp_cap_miller | capacitor array, 20 um units, 2 x 4 | XCCP, XCCN |
+| opamp_res_zero | resistor array, 2.85 x 46 um, 2 in parallel | XRZP, XRZN |
+| opamp_cap_miller | capacitor array, 19 um units, 2 x 4 | XCCP, XCCN |
+| opamp_cap_neutral | capacitor array, 11.3 um units, 2 x 4 | XCNP, XCNN |
 | opamp_cap_couple | capacitor array, 4 um units, 4 x 6 | XCAP, XCAN |
 | opamp_cap_sense | capacitor array, 4 um units, 2 x 4 | XCSP, XCSN |
 
@@ -240,18 +257,24 @@ spacing from the metal of other nets. The grid pitch is 700 nm, with 300 nm
 wires and 380 nm via pads.
 
 The router's figures for this block, from `motlay build --kit sky130
-motlay_opamp` on 2026-12-24 (eight cores, one used):
+motlay_opamp` on 2026-12-25 (eight cores, one used):
 
 | figure | value |
 |---|---|
-| parts, escape stubs | 16, 84 |
+| parts, escape stubs | 17, 89 |
 | routed nets (two or more pins) | 20 |
-| vias (via3 sites) | 99 |
-| wire length | 5212 um |
+| vias (via3 sites) | 113 |
+| wire length | 5994 um |
 | rip-ups | 0 of 40 allowed |
-| grid nodes expanded | 89011 |
-| routing time | 2.2 s |
-| block size | 317.5 x 310.8 um |
+| grid nodes expanded | 107381 |
+| routing time | 1.8 s |
+| block size | 317.5 x 310.1 um |
+
+The neutralization array sits in the passives row between the coupling and
+sense arrays. With it between the nulling resistor and the coupling array,
+two escapes on the right side of the coupling array ended 0.3 um apart or
+closer on met3 (met3.2 in both DRC decks), so the escape placement does not
+yet keep the spacing of every stub in every floorplan.
 
 inp and inn are also brought to two grid nodes that are mirror images about
 the block's axis, on the top row inside its ring (`port_pairs` of the plan),
@@ -434,18 +457,18 @@ pin of the sink switch row, and the router allows no width between 400 and
 700 nm at a 700 nm pitch.
 
 The router's figures for this block, from `motlay build --kit sky130
-motlay_integrator` on 2026-12-24 (eight cores, one used):
+motlay_integrator` on 2026-12-25 (eight cores, one used):
 
 | figure | value |
 |---|---|
 | parts, pins | 23, 133 |
 | routed nets (two or more pins) | 31 |
-| vias (via3 sites) | 161 |
-| wire length | 12326 um |
-| rip-ups | 0 of 60 allowed |
-| grid nodes expanded | 1538199 |
-| routing time | 37 s |
-| block size | 380.5 x 959.0 um |
+| vias (via3 sites) | 153 |
+| wire length | 12228 um |
+| rip-ups | 1 of 60 allowed |
+| grid nodes expanded | 2590798 |
+| routing time | 53 s |
+| block size | 380.5 x 949.9 um |
 
 ### Area
 
@@ -457,12 +480,12 @@ Generated by `python doc/area.py --kit sky130 motlay_integrator` from build/sky1
 
 | Part | Device (um^2) | Placed (um^2) | Placed / device |
 |---|---:|---:|---:|
-| integrator_opamp (block) | 15,896.86 | 98,677.61 | 6.2 |
+| integrator_opamp (block) | 18,580.42 | 98,455.38 | 5.3 |
 | integrator_cap | 54,903.75 | 66,035.41 | 1.2 |
 | integrator_res_in | 280.31 | 543.89 | 1.9 |
-| integrator_switch_nu | 43.20 | 232.66 | 5.4 |
-| integrator_switch_nz | 43.20 | 232.66 | 5.4 |
-| integrator_switch_nd | 43.20 | 232.66 | 5.4 |
+| integrator_switch_su | 16.80 | 83.69 | 5.0 |
+| integrator_switch_sz | 16.80 | 83.69 | 5.0 |
+| integrator_switch_sd | 16.80 | 83.69 | 5.0 |
 | integrator_switch_pd | 8.40 | 59.39 | 7.1 |
 | integrator_switch_pz | 8.40 | 59.39 | 7.1 |
 | integrator_switch_pu | 8.40 | 59.39 | 7.1 |
@@ -480,21 +503,21 @@ Generated by `python doc/area.py --kit sky130 motlay_integrator` from build/sky1
 | integrator_ref_tail | 12.00 | 89.28 | 7.4 |
 | integrator_driver_p | 1.80 | 81.58 | 45.3 |
 | integrator_driver_n | 0.90 | 74.21 | 82.5 |
-| **Total** | **91,939.47** | **203,500.94** | **2.2** |
+| **Total** | **94,543.83** | **202,831.78** | **2.1** |
 
-- Block bbox: 380.47 x 959.02 um = 364,880.24 um^2
-- Sum of placed part areas: 203,500.94 um^2
-- Sum of drawn device areas: 91,939.47 um^2
-- Block area / device area: 4.0
+- Block bbox: 380.47 x 949.93 um = 361,417.96 um^2
+- Sum of placed part areas: 202,831.78 um^2
+- Sum of drawn device areas: 94,543.83 um^2
+- Block area / device area: 3.8
 
 The table agrees with a count of the drawn units of two parts. integrator_cap holds 60 plates of
 30.25 x 30.25 um (32 matched and 28 dummies), 54,903.75 um^2, and
 integrator_dac_p1 holds 52 gates of 10 x 5 um and 14 dummy gates, 3,300 um^2,
 both as the table gives them.
 
-The block is 4.0 times its drawn device area, against an aim of three. The
+The block is 3.8 times its drawn device area, against an aim of three. The
 capacitor array (1.2) and the DAC banks (1.7 to 2.0) are dense. The rest is
-set by the op-amp's own 6.2 and by the single column of rows centred on the
+set by the op-amp's own 5.3 and by the single column of rows centred on the
 axis: every row is as wide as the widest part (the capacitor array and the
 op-amp), so the narrow rows of switches, drivers and R_in leave most of their
 width empty. A second column beside the op-amp for the DAC banks and the
@@ -588,13 +611,14 @@ writes it, for the same figures.
 signoff runs no antenna rules, and the input pair's gates and the DAC's gate
 lines hang on long met3 and met4 routes. `motlay check antenna` runs the
 antenna rules of the kit's Magic tech file on a flattened cell, and `make`
-runs it on both blocks. On the layouts of run L and of run S it found no
-violation:
+runs it on both blocks. On the layouts of run L, of run S and of the current
+design (`make` of 2026-12-25) it found no violation. The counts are from the
+current layout and the times from run S:
 
 | cell | transistors | gate nets | violations | time on one core |
 |---|---|---|---|---|
 | motlay_opamp | 408 | 16 | 0 | about 1 min |
-| motlay_integrator | 732 | 29 | 0 | 5 min 50 s |
+| motlay_integrator | 696 | 29 | 0 | 5 min 50 s |
 
 The times are from one `motlay check antenna --jobs 2` on two cores. Magic
 reports a net only when it fails, so the table gives no margin. A scratch
@@ -1195,3 +1219,125 @@ written flat and renumbered, in the worker that holds the first run
 add the rest. With the antenna check the
 run comes to about 42 minutes on two cores, which leaves about 18 minutes
 for the sg13g2 integrator, against the 10 of the plan.
+
+## DAC and loop repair
+
+The current design differs from the one in the tables above in its DAC sink
+switches and in the op-amp's compensation. The sink switches are four fingers
+of low-Vt PMOS on the inverted drives upb, dnb and rzb. The class-AB coupling
+capacitor has twelve 4 x 4 um units a side, the Miller capacitors are four
+19 x 19 um units a side, the nulling resistor is two 2.85 x 46 um segments in
+parallel, and the input pair is neutralized by XCNP and XCNN (see "Op-amp").
+The loop is judged on the op-amp alone (benches/loop.sp) and inside the
+integrator, broken at the bottom plates of C_o, in return to zero and in the
+static up state of a pulse (benches/block_loop.py).
+
+The figures come from these runs, all of 2026-12-25 on the same layout:
+
+| run | command | result |
+|---|---|---|
+| AA | `signoff run signoff/integrator_sky130.toml` | SIGNOFF PASS, 5 min 7 s on eight cores, every fault caught |
+| AB | `signoff run signoff/integrator_crossings_sky130.toml` | SIGNOFF PASS, 2 min 33 s |
+| AC | the two schematic checks of .ci/run, and `signoff sim signoff/integrator_sky130.toml loop block_loop --schematic --samples 30 --corner tt` | every row met |
+| AD | `signoff sim signoff/integrator_crossings_sky130.toml loop block_loop --samples 30 --corner fast_cold_high,slow_cold_high,slow_cold_low`, extracted and with --schematic | no row holds these samples |
+| AE | `benches/review/crossings integrator_schematic integrator_extracted` | the integrator bench at the six crossings |
+
+### Loop
+
+Every loop falls through unity once. The extracted figures are runs AA and
+AB and the schematic ones run AC. The gain margin is printed by both benches
+and no row holds it.
+
+| figure | view | tt | slow_hot | fast_cold | slow_cold_high | slow_cold_low | fast_hot_low_low | fast_hot_low_high | slow_hot_low | fast_cold_high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| op-amp alone, UGBW (MHz) | schematic | 20.32 | 13.95 | 26.97 | 36.01 | 26.18 | 14.49 | 14.02 | 14.44 | 37.95 |
+|  | extracted | 16.60 | 11.90 | 21.59 | 24.71 | 20.82 | 12.34 | 12.02 | 12.22 | 26.23 |
+| op-amp alone, phase margin (deg) | schematic | 75.1 | 78.3 | 71.9 | 65.2 | 70.3 | 73.9 | 77.8 | 74.1 | 64.5 |
+|  | extracted | 70.5 | 74.2 | 62.5 | 64.8 | 60.4 | 68.4 | 73.9 | 66.7 | 65.3 |
+| op-amp alone, gain margin (dB) | schematic | 10.8 | 10.2 | 11.8 | 10.5 | 11.9 | 11.7 | 10.5 | 11.4 | 10.5 |
+|  | extracted | 14.6 | 14.4 | 15.0 | 13.6 | 15.2 | 16.1 | 14.5 | 16.1 | 13.4 |
+| block, return to zero, UGBW (MHz) | schematic | 20.02 | 14.29 | 25.91 | 35.65 | 25.21 | 14.12 | 14.38 | 14.07 | 37.58 |
+|  | extracted | 15.48 | 11.55 | 19.69 | 22.34 | 19.05 | 11.56 | 11.69 | 11.45 | 23.57 |
+| block, return to zero, phase margin (deg) | schematic | 74.5 | 78.1 | 70.9 | 64.9 | 72.6 | 72.4 | 77.7 | 72.6 | 64.2 |
+|  | extracted | 68.8 | 73.5 | 61.5 | 63.7 | 59.6 | 66.4 | 73.3 | 65.0 | 64.6 |
+| block, return to zero, gain margin (dB) | schematic | 12.6 | 13.2 | 11.9 | 11.1 | 12.0 | 14.4 | 13.3 | 14.3 | 11.1 |
+|  | extracted | 16.0 | 18.0 | 14.2 | 14.3 | 14.2 | 17.9 | 18.0 | 18.0 | 14.3 |
+| block, pulse, UGBW (MHz) | schematic | 18.06 | 13.37 | 22.47 | 29.75 | 21.37 | 13.17 | 13.55 | 13.01 | 32.24 |
+|  | extracted | 13.79 | 10.63 | 16.88 | 19.05 | 15.93 | 10.51 | 10.84 | 10.29 | 20.47 |
+| block, pulse, phase margin (deg) | schematic | 74.2 | 77.9 | 70.5 | 71.5 | 68.9 | 72.2 | 77.5 | 72.4 | 70.3 |
+|  | extracted | 66.2 | 73.2 | 59.2 | 65.3 | 56.9 | 63.2 | 73.0 | 61.8 | 66.5 |
+| block, pulse, gain margin (dB) | schematic | 12.7 | 13.1 | 12.4 | 11.3 | 12.4 | 14.5 | 13.3 | 14.4 | 11.3 |
+|  | extracted | 16.2 | 17.6 | 15.0 | 14.6 | 14.9 | 17.8 | 17.6 | 17.8 | 14.6 |
+
+The least figures are the phase margin during a pulse at ss, -40 C, 1.62 V
+with the passives low (56.9 degrees extracted) and the bandwidth during a
+pulse at slow_hot and at the hot crossings (10.29 to 10.84 MHz extracted,
+least at ss, 125 C, 1.62 V with the passives low). Both move with the nulling resistor in
+opposite directions on the extracted layout, and 46 um gives the most of
+both. With the segments edited in the extracted netlists, 40, 42 and 44 um
+read 55.4, 56.0 and 56.5 degrees against 57.0 degrees, and 10.06, 10.16 and
+10.22 MHz against 10.29 MHz. At the two cold crossings with the passives high
+the schematic keeps 64.2 degrees at least, and the extracted layout 63.7.
+
+Over 30 mismatch samples at tt (runs AA and AC) the least figures are:
+
+| figure | schematic | extracted |
+|---|---|---|
+| op-amp alone, phase margin (deg) | 74.8 | 70.1 |
+| op-amp alone, UGBW (MHz) | 19.51 | 15.74 |
+| block, return to zero, phase margin (deg) | 74.2 | 67.6 |
+| block, pulse, phase margin (deg) | 73.9 | 65.1 |
+| block, pulse, UGBW (MHz) | 17.10 | 13.17 |
+
+Run AD puts 30 samples at the three cold crossings, which the specification
+does not ask for. The least phase margin is 60.5 degrees on the schematic
+(block, return to zero, at ff, -40 C, 1.98 V, passives high) and 55.9
+degrees extracted (block, pulse, at ss, -40 C, 1.62 V, passives low), with
+at least 10.4 and 13.3 dB of gain margin.
+
+The cancellation rests on the kit's charge partition. With copies of the
+nfet models at xpart = 0.5 the op-amp alone reads 55.2 degrees on the
+schematic at ff, -40 C, 1.98 V with the passives high, and with half of
+XCNP and XCNN it reads 50.6 degrees there (design review N1). No row runs
+these copies.
+
+### Figures
+
+Every row at the three corners and over the 30 samples at tt, from run AA
+(extracted) and run AC (schematic, three corners only).
+
+| row | limit | view | tt | slow_hot | fast_cold | worst of 30 samples |
+|---|---|---|---|---|---|---|
+| noise_uvrms | <= 8 uVrms | schematic | 6.19 | 7.49 | 5.29 | |
+| | | extracted | 6.19 | 7.49 | 5.29 | 6.21 |
+| dc_gain_db | >= 60 dB | schematic | 65.6 | 64.0 | 66.7 | 65.2 |
+| | | extracted | 65.6 | 64.0 | 66.7 | 65.2 |
+| supply_ua | <= 300 uA | schematic | 273.3 | 264.6 | 284.7 | |
+| | | extracted | 273.5 | 264.9 | 284.8 | 284.8 |
+| psrr_db | >= 50 dB | schematic | 58.6 | 57.2 | 59.1 | |
+| | | extracted | 60.3 | 58.7 | 60.7 | 58.9 |
+| cm_error_mv | <= 50 mV | schematic | 15.9 | 15.5 | 17.6 | |
+| | | extracted | 20.6 | 19.2 | 23.5 | |
+| fs_error_pct | <= 5 % | schematic | 0.20 | 0.21 | 0.24 | |
+| | | extracted | 0.18 | 0.22 | 0.21 | |
+| rt_error_pct | <= 20 %, tt | schematic | 15.6 | | | |
+| | | extracted | 15.8 | | | |
+| jitter_error_pct | <= 15 %, tt | schematic | 1.13 | | | |
+| | | extracted | 1.09 | | | |
+| hd3_dbc (stretch) | <= -70 dBc | schematic | -112.0 | -114.1 | -109.8 | |
+| | | extracted | -112.0 | -114.1 | -109.8 | |
+| tau_error_pct (stretch) | <= 10 % | schematic | 2.1 | **37.3** | **24.5** | |
+| | | extracted | 6.5 | **42.5** | **20.9** | |
+
+The loop rows are in the table above. At the six crossings (run AE, and
+run AB for the five held in CI) the integrator bench reads at worst
+7.53 uVrms, 281.4 uA, 54.2 dB of PSRR on the schematic (55.7 dB extracted),
+33.0 mV of common-mode error and 1.35 % of full-scale error. rt_error_pct,
+a row at tt only, reads 20.3 % on the schematic and 20.6 % extracted at ss,
+125 C, 1.62 V with the passives low (design review R21), and tau_error_pct
+44.8 % extracted at ff, 125 C, 1.62 V with the passives high.
+
+Every fault of the configuration is caught in run AA. halved_tail reads
+5.19 MHz at slow_hot and misses at two of the three corners, and
+no_compensation_cap misses at all three, with -8.8 degrees at fast_cold. The
+four ring faults fail the ring check.
