@@ -1220,6 +1220,26 @@ add the rest. With the antenna check the
 run comes to about 42 minutes on two cores, which leaves about 18 minutes
 for the sg13g2 integrator, against the 10 of the plan.
 
+The table below is from one whole `taskset -c 0,1 bash .ci/run` on a clean
+clone of 311b24f (the neutralized op-amp and the schematic check at the six
+crossings) with an empty HOME, on 2026-12-25. It passed in 42.4 minutes on
+two cores, with 69 minutes of CPU time.
+
+| step | two cores, 311b24f |
+|---|---|
+| install | 17 s |
+| pytest | 434 s (632 tests) |
+| build every GDS and netlist, the layout checks, the antenna check, the merged netlist | 556 s |
+| signoff, sky130 primitive grid | 149 s |
+| signoff, sky130 integrator | 729 s |
+| signoff, sky130 crossings | 319 s |
+| schematic check, five benches at the three corners | 325 s |
+| schematic check, loop and block loop at the six crossings | 12 s |
+| whole run | 2542 s |
+
+The schematic check at the crossings adds 12 s. About 18 minutes are left
+for the sg13g2 integrator.
+
 ## DAC and loop repair
 
 The current design differs from the one in the tables above in its DAC sink
