@@ -128,7 +128,11 @@ devices are ten times the reference devices, so I_fb = 10 I_r and
 I_fb*R_in = 0.5 V. The gate lines reach the DAC devices through res_high_po
 filters (0.35 x 200 um), and dacp and dacn are ports for the external 1 uF
 bypass capacitors that the second review asked for (case 2). The DAC source,
-cascode and sink gates sit on the port side of the filters.
+cascode and sink gates sit on the port side of the filters. After power-up,
+or after the reference has collapsed, the DAC reaches full scale only once
+the 1 uF capacitors on dacp and dacn have charged through the gate-line
+filters, several times R_f x 1 uF, and the modulator is overloaded until then.
+R_f is about 200 kOhm at tt, so R_f x 1 uF is about 0.2 s.
 
 The PMOS source (XMDP, one unit of degeneration) has a PMOS cascode (XMDC)
 that shares its gate line. The cascode's W/L is five times that of the source,
@@ -163,6 +167,42 @@ summing node.
 | XSPU, XSPD, XSPZ | pfet_01v8_lvt | 8/0.35 | 1 | source switches |
 | XMDN | nfet | 10/10 | 40 | DAC sink, 2 units |
 | XSNU, XSND, XSNZ | pfet_01v8_lvt | 8/0.35 | 4 | sink switches |
+
+### Pins
+
+Each port is driven or loaded as the benches place it.
+
+| port | direction | driven by or loaded with |
+|---|---|---|
+| vdd, vss | supply | the supply (1.8 V, 1.62 to 1.98 V over the corners) and ground |
+| inp, inn | input | the differential input, about vcm |
+| outp, outn | output | 1 pF each to vss, the next stage's load |
+| sump, sumn | inout | nothing in use; the integrator benches close the DC loop with 1e12 H from the opposite output |
+| vcm | input | a fixed 0.9 V |
+| ibias | input | 5 uA drawn from vdd into the pin |
+| up, dn, rz | input | logic levels on vdd |
+| dacp | inout | 1 uF to vdd |
+| dacn | inout | 1 uF to vss |
+
+The DAC takes full scale only once the capacitors on dacp and dacn have
+charged through R_f, about 0.2 s a time constant, after power-up or a
+collapse of the reference, and the modulator is overloaded until then.
+
+PSRR rests on the returns of these two capacitors. With a wrong or missing
+return it reads, at the three corners and the two slow and cold crossings
+(run Z, the DAC and loop repair before the neutralization):
+
+| return | psrr_db |
+|---|---|
+| dacp to vdd, dacn to vss (as stated) | at least 55.1 dB in runs U, V and W |
+| dacp to vss | -2.9 to -2.2 dB |
+| dacp open | 7.1 to 12.3 dB |
+| dacn to vdd | 2.3 to 2.6 dB |
+
+An on-chip MiM of 20 or 100 pF in place of the external part reads 14.3 or
+26.0 dB at tt in run Z, so the external parts stay. With the returns as
+stated the current design reads at least 58.7 dB at the three corners and
+55.7 dB at the crossings after extraction (runs AA and AB).
 
 ## Changes to the plan
 
@@ -289,6 +329,8 @@ room around every supply pin node, and 1000 nm failed at the first vss stub
 that has another net's stub one node away.
 
 ### Loop rows after extraction
+
+The tables of this section are of the op-amp before the DAC and loop repair.
 
 The op-amp is now extracted with parasitics "c". Run K is the whole `signoff
 run signoff/integrator_sky130.toml` of 2026-12-24 with the op-amp extracted
@@ -635,6 +677,8 @@ transistors each fail the check.
 
 ### Rows after extraction
 
+The table of this section is of the circuit before the DAC and loop repair.
+
 The extracted column is run S (both cells drawn, the integrator from its
 merged netlist). The schematic column is the integrator configuration of the
 two-core CI run of commit 959bad0, which held the integrator's rows on the
@@ -802,6 +846,9 @@ after the mends (run E) against 7.50 uVrms before.
 
 ## Figures
 
+The tables of this section are of the circuit before the DAC and loop
+repair, whose figures are in "DAC and loop repair" at the end.
+
 Every row of the specification, from run E, the whole `signoff run
 signoff/integrator_sky130.toml` of 2026-12-23 after the crossing mends, with
 the op-amp layout and its 30 samples at tt. The loop rows are on the
@@ -889,6 +936,8 @@ and 59.5 dB with the drives on vdd (tt, slow_hot, fast_cold, run on
 2026-12-23), so the sink switch no longer sets PSRR.
 
 ## Corner crossings
+
+The tables of this section are of the circuit before the DAC and loop repair.
 
 The specification's ranges (ss or ff, 1.62 to 1.98 V, -40 to 125 C, passives
 low or high) allow six crossings beyond its three corners. They are the
@@ -1361,3 +1410,23 @@ Every fault of the configuration is caught in run AA. halved_tail reads
 5.19 MHz at slow_hot and misses at two of the three corners, and
 no_compensation_cap misses at all three, with -8.8 degrees at fast_cold. The
 four ring faults fail the ring check.
+
+### Runs U to Z
+
+The design review of the repair (S1 to S5, D1 to D8) cites runs U to Z. They
+are of the repair with 40 um nulling segments and 20 um Miller units, before
+the neutralization, on 2026-12-24. Their records were not kept apart from the
+figures below, which the design review gives.
+
+| run | what was run | figures |
+|---|---|---|
+| U | `signoff run signoff/integrator_sky130.toml` | PSRR at least 55.1 dB over the three corners and, with V and W, the six crossings, and 56.9 dB over the 30 samples, jitter_error_pct 1.16 % and hd3_dbc -109.8 dBc at worst, tau_error_pct 43.1 % at slow_hot |
+| V | `signoff run signoff/integrator_crossings_sky130.toml` | fs_error_pct 1.34 % at ss, -40 C, 1.62 V, passives low |
+| W | the six crossings explored (benches/review/crossings) | PSRR 64.5 and 61.3 dB at ss, -40 C, 1.98 V with the passives low and high |
+| X | schematic samples with and without mult= | the basis of S5 |
+| Y | the netlist of 3a039f8 and edited copies of it | loop in the block during a pulse 9.34 MHz at slow_hot and 9.46 MHz at ff, 125 C, 1.62 V, passives high, 55.3 deg at ss, -40 C, 1.62 V, passives low |
+| Z | edited copies of the repaired netlist and bench | the returns of the pin table, 36 um segments at 9.96 MHz during a pulse at slow_hot, outputs held 0.25 V apart at 10.18 and 10.44 MHz (slow_hot) and 57.2 and 57.3 deg |
+
+In those runs the loop inside the block read at least 10.35 MHz and 57.2 deg
+during a pulse and 11.15 MHz and 58.6 deg in return to zero at the three
+corners and six crossings, and the op-amp alone 11.19 MHz at slow_hot.
