@@ -1307,7 +1307,7 @@ The figures come from these runs, all of 2026-12-25 on the same layout:
 |---|---|---|
 | AA | `signoff run signoff/integrator_sky130.toml` | SIGNOFF PASS, 5 min 7 s on eight cores, every fault caught |
 | AB | `signoff run signoff/integrator_crossings_sky130.toml` | SIGNOFF PASS, 2 min 33 s |
-| AC | the two schematic checks of .ci/run, and `signoff sim signoff/integrator_sky130.toml loop block_loop --schematic --samples 30 --corner tt` | every row met |
+| AC | the two schematic checks of .ci/run, and `signoff sim signoff/integrator_sky130.toml loop block_loop --schematic --samples 30 --corner tt` | every binding row met, the stretch row tau_error_pct missed |
 | AD | `signoff sim signoff/integrator_crossings_sky130.toml loop block_loop --samples 30 --corner fast_cold_high,slow_cold_high,slow_cold_low`, extracted and with --schematic | no row holds these samples |
 | AE | `benches/review/crossings integrator_schematic integrator_extracted` | the integrator bench at the six crossings |
 
