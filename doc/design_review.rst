@@ -1027,7 +1027,7 @@ answers are in the sky130 design note, section "DAC and loop repair".
        the kit's partition (xpart = 0).
      - The schematic crossing check in CI. The partition copies are not run.
    * - N2. The loop bench holds R_in and C_o nominal
-     - Moved to their corner by hand, they cost 1.9 deg at both cold,
+     - Set in the bench to their corner values, they cost 1.9 deg at both cold,
        high-passive crossings.
      - low
      - None in benches/loop.sp. The block-loop bench uses the integrator's

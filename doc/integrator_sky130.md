@@ -62,7 +62,15 @@ each (XCNP, XCNN, about 1.05 pF) take each input to the opposite first-stage
 node and cancel it. With them the loop gain falls through unity once and keeps
 at least 10 dB of gain margin at every corner and crossing on the schematic,
 which lets the nulling resistor be long enough for the bandwidth during a
-pulse at slow_hot. The figures are in "DAC and loop repair".
+pulse at slow_hot. The figures are in "DAC and loop repair". As a check of
+the zero's frequency, the operating point at ss, -40 C, 1.62 V with the
+passives low gives g_m1 = 0.455 mS and C_dg = 1.13 pF, so g_m1/(2 pi C_dg)
+= 64 MHz. Halving the pair's fingers at the same current raised the phase
+margin there from 59 to 79 degrees on a scratch copy (30 um segments, 19 um
+Miller units, no neutralization), while ideal capacitors put back on the
+halved pair from the summing node to ground, to the tail or to the device's
+own drain left it at 70 to 78 degrees, which places the loss in
+the transcapacitance rather than in the pair's input capacitance.
 
 The output mean is sensed by two res_high_po resistors (0.35 x 100 um as two
 50 um segments in series, about 100 kOhm) with 64 um^2 of MiM capacitor
@@ -132,7 +140,10 @@ cascode and sink gates sit on the port side of the filters. After power-up,
 or after the reference has collapsed, the DAC reaches full scale only once
 the 1 uF capacitors on dacp and dacn have charged through the gate-line
 filters, several times R_f x 1 uF, and the modulator is overloaded until then.
-R_f is about 200 kOhm at tt, so R_f x 1 uF is about 0.2 s.
+R_f is about 200 kOhm at tt, so R_f x 1 uF is about 0.2 s. An operating
+point of the kit's resistor reads 199.95 kOhm, and the sheet resistance
+times the squares gives 325 Ohm x 200 um / 0.326 um (the model's
+effective width) = 199.4 kOhm.
 
 The PMOS source (XMDP, one unit of degeneration) has a PMOS cascode (XMDC)
 that shares its gate line. The cascode's W/L is five times that of the source,
@@ -1345,7 +1356,12 @@ least at ss, 125 C, 1.62 V with the passives low). Both move with the nulling re
 opposite directions on the extracted layout, and 46 um gives the most of
 both. With the segments edited in the extracted netlists, 40, 42 and 44 um
 read 55.4, 56.0 and 56.5 degrees against 57.0 degrees, and 10.06, 10.16 and
-10.22 MHz against 10.29 MHz. At the two cold crossings with the passives high
+10.22 MHz against 10.29 MHz. The edited netlists were checked against whole
+runs twice. Unedited, they give the figures of runs AA and AB (10.63 MHz
+during a pulse at slow_hot, 57.0 against 56.95 degrees at ss, -40 C, 1.62 V,
+passives low), and the edit that moved the layout of 38 um segments to 46 um with
+the new array predicted 10.66 MHz during a pulse at slow_hot, where the
+drawn layout then read 10.63 MHz. At the two cold crossings with the passives high
 the schematic keeps 64.2 degrees at least, and the extracted layout 63.7.
 
 Over 30 mismatch samples at tt (runs AA and AC) the least figures are:
